@@ -1,0 +1,16 @@
+* ------------------------------------------------------------------
+* pipadrive.spice  900 MHz driver amplifier top level
+* ------------------------------------------------------------------
+
+.subckt pipadrive VDD VSS RFIN DRAIN IREF EN
+
+* blocks
+xcore  DRAIN GATE VBIAS RDRAIN VSS                             pa_core
+xfb    DRAIN GATE VSS                                          pa_feedback
+xbias  VDD VREF VRD VAMP VFOL IREF RDRAIN A VBIAS GATE VSS     pa_bias
+xen    VDD VSS EN IREF A VBIAS VREF VRD VAMP VFOL              pa_enable
+
+* input coupling
+xcin   RFIN GATE  sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5            $ 30 pF, series arm of the input match
+
+.ends pipadrive

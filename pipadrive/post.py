@@ -1,0 +1,282 @@
+# ------------------------------------------------------------------
+# post.py  Bench figures from the ngspice raw files
+# ------------------------------------------------------------------
+"""Run as ``python3 -m pipadrive.post BENCH`` after a bench's deck.
+
+Reads the raw files that the deck wrote in $SIGNOFF_DIR and prints the
+bench's figures as ``name = value``. Any missing file, vector or unsettled
+value raises, so the bench prints nothing rather than a wrong figure.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pipadrive import measure, rawfile
+from pipadrive.measure import MeasurementError
+
+F0 = 900e6
+R_PORT = 50.0
+IREF = 50e-6
+MIRROR_RATIO = 12 * 80
+DRIVE_DBM = 1.0
+SMALL_SIGNAL_DBM = -20.0
+IQ_TEMPERATURES = (-40, -15, 0, 25, 50, 85)
+WINDOW = 20e-9
+
+
+# ---------------------------------------------------------------- helpers
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def corner_value(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasurementError(f"{name} is not set")
+    return float(text)
+
+
+def emit(name, value):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def only_plot(path):
+    plots = rawfile.read_raw(path)
+    if len(plots) != 1:
+        raise MeasurementError(f"{path}: expected one plot, found {len(plots)}")
+    return plots[0]
+
+
+def signal(plot, name):
+    return np.real(rawfile.vector(plot, name))
+
+
+def sparameter(plot, name):
+    # ngspice writes s_1_1 when asked by name and v(s_1_1) in a -r file
+    if name not in plot.vectors and f"v({name})" in plot.vectors:
+        name = f"v({name})"
+    return rawfile.vector(plot, name)
+
+
+def supply_current(plot, source):
+    # ngspice names a source current i(v) or v#branch; a delivering supply reads negative
+    for name in (f"i({source})", f"{source}#branch"):
+        if name in plot.vectors:
+            return -np.real(plot.vectors[name])
+    return -np.real(rawfile.vector(plot, f"i({source})"))
+
+
+def settled_phasor(time, values, t_end, db_band=0.05):
+    """Fundamental over the last window, checked against the window before."""
+    last = measure.phasors(time, values, F0, t_end, WINDOW, harmonics=1)
+    before = measure.phasors(time, values, F0, t_end - WINDOW, WINDOW, harmonics=1)
+    if abs(before[1]) == 0 or not np.isfinite(abs(before[1])):
+        raise MeasurementError("fundamental is zero or not finite")
+    change = abs(20 * np.log10(abs(last[1]) / abs(before[1])))
+    if change > db_band:
+        raise MeasurementError(f"fundamental still moving by {change:.3f} dB")
+    return last
+
+
+def crossing_time(time, values, level):
+    above = np.nonzero(values >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise MeasurementError("no rising crossing")
+    k = above[0]
+    fraction = (level - values[k - 1]) / (values[k] - values[k - 1])
+    return time[k - 1] + fraction * (time[k] - time[k - 1])
+
+
+# ---------------------------------------------------------------- benches
+
+def sparam(folder):
+    wide = only_plot(folder / "sparam_wide.raw")
+    band = only_plot(folder / "sparam_band.raw")
+
+    frequency = np.real(rawfile.vector(wide, "frequency"))
+    s11, s12, s21, s22 = (sparameter(wide, f"s_{a}_{b}") for a, b in ("11", "12", "21", "22"))
+    k, delta = measure.rollett(s11, s12, s21, s22)
+    inside = (frequency >= 10e6 * 0.999) & (frequency <= 6e9 * 1.001)
+
+    band_frequency = np.real(rawfile.vector(band, "frequency"))
+    band_s11 = sparameter(band, "s_1_1")
+    band_s21 = sparameter(band, "s_2_1")
+    s21_db = np.interp(F0, band_frequency, 20 * np.log10(np.abs(band_s21)))
+
+    emit("s21_db", s21_db)
+    emit("s11_worst_db", measure.worst(20 * np.log10(np.abs(band_s11)), "max"))
+    emit("k_min", measure.worst(k[inside], "min"))
+    emit("delta_max", measure.worst(delta[inside], "max"))
+
+
+def idle(folder):
+    plot = only_plot(folder / "idle.raw")
+    time = signal(plot, "time")
+    array = supply_current(plot, "vchoke")
+    total = supply_current(plot, "vsup") + array
+
+    idd = measure.final_value(time, total, time[-1], band=10e-6)
+    iq = measure.final_value(time, array, time[-1], band=10e-6)
+    emit("idd_ma", idd * 1e3)
+    emit("ratio_error_pct", (iq / (MIRROR_RATIO * IREF) - 1) * 100)
+
+
+def iq_temp(folder):
+    currents = {}
+    for temperature in IQ_TEMPERATURES:
+        plot = only_plot(folder / f"iq_temp_{temperature}.raw")
+        time = signal(plot, "time")
+        array = supply_current(plot, "vchoke")
+        currents[temperature] = measure.final_value(time, array, time[-1], band=10e-6)
+    reference = currents[25]
+    departures = [abs(current / reference - 1) * 100 for current in currents.values()]
+    emit("drift_pct", measure.worst(np.array(departures), "max"))
+
+
+def burst(folder):
+    plot = only_plot(folder / "burst.raw")
+    time = signal(plot, "time")
+    enable = signal(plot, "v(en)")
+    output = signal(plot, "v(p2)")
+    source = signal(plot, "v(src)")
+    supply = supply_current(plot, "vsup") + supply_current(plot, "vchoke")
+
+    t_enable = crossing_time(time, enable, 0.5 * np.max(enable))
+
+    # disabled state
+    off_current = measure.final_value(time, supply, t_enable - 5e-9, band=1e-6)
+    disabled = time < t_enable
+    emit("ioff_ua", off_current * 1e6)
+    emit("iref_min_v", float(np.min(signal(plot, "v(iref)")[disabled])))
+
+    # start-up and gain
+    final = settled_phasor(time, output, time[-1])
+    times, amplitudes = measure.period_amplitudes(time, output, F0, t_enable, time[-1])
+    startup = measure.startup_time(times, amplitudes, t_enable, abs(final[1]), db_band=0.5)
+    available = measure.dbm(abs(settled_phasor(time, source, time[-1])[1]) / 2)
+    emit("startup_ns", startup * 1e9)
+    emit("gain_db", measure.dbm(abs(final[1])) - available)
+
+
+def step(folder, t_on=100e-9, t_off=400e-9):
+    plot = only_plot(folder / "step.raw")
+    time = signal(plot, "time")
+    output = signal(plot, "v(p2)")
+    nodes = [signal(plot, "v(xdut.gate)"), signal(plot, "v(xdut.vbias)")]
+    t_end = time[-1]
+
+    settle = []
+    for t_step, t_stop in ((t_on, t_off), (t_off, t_end)):
+        for node in nodes:
+            times, means = measure.period_means(time, node, F0, t_step, t_stop)
+            final = measure.final_value(times, means, times[-1], band=0.5e-3)
+            settle.append(measure.settle_time(times, means, t_step, final, 1e-3))
+
+    # output amplitude, judged in dB when on and against 1 % of on when off
+    on_amplitude = abs(settled_phasor(time, output, t_off)[1])
+    times, amplitudes = measure.period_amplitudes(time, output, F0, t_on, t_off)
+    settle.append(measure.amplitude_settle_time(times, amplitudes, t_on, on_amplitude, db_band=0.1))
+    times, amplitudes = measure.period_amplitudes(time, output, F0, t_off, t_end)
+    settle.append(measure.rise_above_time(times, amplitudes, t_off, 0.01 * on_amplitude))
+
+    emit("settle_ns", max(settle) * 1e9)
+
+
+def drive(folder):
+    vdd = corner_value("SIGNOFF_VDD")
+    paths = sorted(folder.glob("drive_*.raw"), key=lambda path: int(path.stem.split("_")[1]))
+    if len(paths) < 3:
+        raise MeasurementError("drive: fewer than three levels were run")
+
+    available, gain, pae, peak = [], [], [], []
+    for path in paths:
+        plot = only_plot(path)
+        time = signal(plot, "time")
+        t_end = time[-1]
+        source = settled_phasor(time, signal(plot, "v(src)"), t_end)[1]
+        port = measure.phasors(time, signal(plot, "v(p1)"), F0, t_end, WINDOW, harmonics=1)[1]
+        output = settled_phasor(time, signal(plot, "v(p2)"), t_end)[1]
+        supply = supply_current(plot, "vsup") + supply_current(plot, "vchoke")
+        dc = measure.phasors(time, supply, F0, t_end, WINDOW, harmonics=1)[0]
+
+        p_avail = measure.dbm(abs(source) / 2)
+        p_out = measure.dbm(abs(output))
+        p_in_w = 0.5 * np.real(port * np.conj((source - port) / R_PORT))
+        p_out_w = abs(output) ** 2 / 2 / R_PORT
+        available.append(p_avail)
+        gain.append(p_out - p_avail)
+        pae.append(measure.pae_pct(p_out_w, p_in_w, vdd * np.real(dc)))
+        window = time >= t_end - WINDOW
+        peak.append(np.max(signal(plot, "v(drain)")[window]))
+
+    available = np.array(available)
+    gain = np.array(gain)
+    small = int(np.argmin(np.abs(available - SMALL_SIGNAL_DBM)))
+    level = int(np.argmin(np.abs(available - DRIVE_DBM)))
+    if abs(available[small] - SMALL_SIGNAL_DBM) > 0.05 or abs(available[level] - DRIVE_DBM) > 0.05:
+        raise MeasurementError("drive: small-signal or drive level missing from the sweep")
+
+    # 1 dB point over the stepped levels above small signal
+    order = np.argsort(available)
+    p1db_in, p1db_out = measure.compression_point(available[order], gain[order],
+                                                   small_signal_gain_db=gain[small], db=1.0)
+
+    emit("pout_dbm", available[level] + gain[level])
+    emit("compression_db", gain[small] - gain[level])
+    emit("p1db_out_dbm", p1db_out)
+    emit("pae_pct", float(np.interp(p1db_in, available[order], np.array(pae)[order])))
+    emit("peak_drain_v", max(peak))
+
+
+def iq_mc(folder, cells=16):
+    plot = only_plot(folder / "iq_mc.raw")
+    time = signal(plot, "time")
+    array = supply_current(plot, "vchoke")
+    iq = measure.final_value(time, array, time[-1], band=10e-6)
+
+    currents = []
+    for index in range(1, cells + 1):
+        name = f"i(@m.xdut.xcore.xcell{index}.xm.msky130_fd_pr__nfet_g5v0d10v5[id])"
+        cell = np.real(rawfile.vector(plot, name))
+        currents.append(measure.final_value(time, cell, time[-1], band=1e-6))
+    currents = np.array(currents)
+    departures = np.abs(currents / np.mean(currents) - 1) * 100
+
+    emit("iq_ma", iq * 1e3)
+    emit("cell_dev_pct", measure.worst(departures, "max"))
+
+
+BENCHES = {
+    "sparam": sparam,
+    "idle": idle,
+    "iq_temp": iq_temp,
+    "burst": burst,
+    "step": step,
+    "drive": drive,
+    "iq_mc": iq_mc,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m pipadrive.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](run_folder())
+    except MeasurementError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -6,16 +6,20 @@ CONFIG  := signoff/pipadrive.toml
 BENCHES := sparam loop burst step drive idle iq_temp iq_mc
 CORNER  ?= tt
 
-.PHONY: all test signoff pending benches sizing $(BENCHES) clean
+.PHONY: all deps test signoff pending benches sizing $(BENCHES) clean
 
 all: test signoff
 
+# Python packages of the measurement code
+deps:
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+
 # measurement code
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off, every corner
-signoff:
+signoff: deps
 	signoff run $(CONFIG)
 
 pending:
@@ -23,7 +27,7 @@ pending:
 	@cat signoff/pending
 
 # one bench at one corner while designing
-$(BENCHES):
+$(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 benches: $(BENCHES)

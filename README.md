@@ -1,0 +1,94 @@
+# pipadrive
+
+pipadrive is a 900 MHz transmit driver amplifier, hard IP for a sub-GHz ISM
+radio SoC on SKY130. Sixteen ballasted nfet_g5v0d10v5 unit cells drive a
+lumped choke and output match on the board. Their bias comes from a replica of
+the unit cell in a resistor-ratio feedback mirror, so the quiescent current is
+set by IREF and a resistor ratio rather than by the threshold voltage. A
+drain-gate Rf-Cf pair gives shunt feedback for a low-Q real input, and an
+enable block shuts everything off from a 1.8 V logic input.
+
+The architecture is a CMOS port of the active-biased HBT driver in "Highly
+Linear 1 W Power Amplifier MMIC for the 900 MHz Band Using InGaP/GaAs HBT"
+(Section II), with the voltage-shunt feedback of "The Design of a 50 MHz to
+3 GHz Wide-band Amplifier IC Using SiGe HBT" (Section II).
+
+## 1. Block diagram
+
+```
+ VDD ──┬────────────┬──────────────────────── choke (board, Q 20) ──┬── output match ── 50 ohm
+       │ Rref 12 u  │ RD 1 u                                        │ DRAIN
+ IREF ─┤            ├── RDRAIN ── replica (5 fingers, 1/80)         │
+       │  error amplifier (two stages): RDRAIN against IREF         │
+       │  A ── native follower ── VBIAS (Cdec) ── Rfeed ──┐         │
+ EN ───┤  pa_enable: level shifter, clamps, switches      ▼         │
+       │                                     GATE ── pa_core: 16 x [Rg ── M ── Rs]
+ RFIN ─┴── input match (board) ── Cin ────────┘   ▲                 │
+                                   pa_feedback: Rf ── Cf ───────────┘
+```
+
+## 2. Ports
+
+The top cell is `pipadrive` in netlist/pipadrive.spice.
+
+| Port  | Type      | Description                                                      |
+|-------|-----------|------------------------------------------------------------------|
+| VDD   | supply    | 3.0 to 3.6 V, bias and enable blocks; the array is fed through the board choke |
+| VSS   | ground    | substrate and source returns                                     |
+| RFIN  | RF input  | through Cin to the gate bus, DC-free                             |
+| DRAIN | RF output | open drain of the array                                          |
+| IREF  | analog in | 50 uA temperature-flat sink from the SoC, about 0.3 V below VDD while enabled |
+| EN    | logic in  | high enables, 1.8 V logic (VIH 1.2 V) up to VDD                  |
+
+## 3. Blocks
+
+Each leaf block is one hand-written SPICE subcircuit in netlist/, with the
+reason for each size beside the device.
+
+| Cell        | Contents |
+|-------------|----------|
+| pa_core     | 16 unit cells of 25 fingers (5 um, L 0.5 um) with 50 ohm res_high_po gate ballast and 8 ohm res_generic_po degeneration, the replica (5 fingers, ballast and degeneration 5 times a cell's), edge dummies |
+| pa_bias     | res_high_po ratio string (Rref 12 units, RD 1 unit), two-stage Miller error amplifier, native source follower with a 0.5 mA sink, Cdec, Rfeed |
+| pa_feedback | Rf 250 ohm (res_high_po) in series with Cf 6.5 pF (cap_mim_m3_1), DRAIN to GATE |
+| pa_enable   | EN level shifter, 3.3 V inverters, clamps of A, VBIAS and IREF to VSS, supply switches |
+
+The board networks (input match, choke and output match, Q 20 inductors and
+Q 50 capacitors) are in benches/board.spice. The gm/ID tables behind the
+sizes are printed by `make sizing`.
+
+## 4. Results
+
+RESULTS_TABLE
+
+## 5. Set-up and use
+
+The project needs ngspice, Python 3 with pip, and `signoff`, the sign-off
+command of this design flow. `signoff` is a required tool: only a run whose
+last line is SIGNOFF PASS is signed off. While items stand in signoff/pending
+the verdict is SIGNOFF OPEN.
+
+On a fresh machine these two commands do all of the set-up and run the work.
+The first runs every bench at the typical corner, and the second runs the
+measurement tests.
+
+```
+make benches
+make test
+```
+
+`make signoff` runs the whole sign-off (every bench at every corner and the
+mismatch samples), `make pending` prints what is still open, and `make BENCH
+CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which calls
+`make test`, then `make signoff`, then prints signoff/pending.
+
+## 6. Layout of the repository
+
+| Folder     | Contents |
+|------------|----------|
+| netlist/   | the four leaf blocks and the top level |
+| benches/   | board networks and one ngspice deck per bench |
+| pipadrive/ | raw-file reader and measurement code, run as each bench's post script |
+| sizing/    | gm/ID sweep deck and its script |
+| tests/     | pytest cases, with the decks they run in tests/cases/ |
+| signoff/   | sign-off configuration, the locked limits and the pending list |
+| doc/       | design review table and design failures |

@@ -3,40 +3,46 @@
 * ------------------------------------------------------------------
 * Off-chip lumped parts, so ideal L and C are used. Each inductor has a
 * series R for Q 20 at 900 MHz (R = 2 pi f L / 20) and each capacitor a
-* series R for Q 50 (R = 1 / (2 pi f C 50)). Values were set once at tt
-* on the schematic core with Cin of 30.3 pF and are held at every corner.
+* series R for Q 50 (R = 1 / (2 pi f C 50)). Values were set once on the
+* schematic core with Cin of 12.9 pF and are held at every corner. They
+* balance S21 at ff_hot, S11 at ss_hot and ff_cold, and K at ss_cold
+* rather than matching tt exactly.
 
 * ------------------------------------------------------------------
 * input match
 * ------------------------------------------------------------------
-* Low-pass L section. At 900 MHz RFIN looks like 8 - j24 ohm, that is
-* Cin in series with the gate bus (49 ohm in parallel with 8 pF).
+* Low-pass L section. At 900 MHz RFIN looks like 8 - j33 ohm, that is
+* Cin in series with the gate bus (52 ohm in parallel with 7.8 pF).
+* The series inductor's loss is part of the stability margin. With a
+* lossless inductor K falls to about 0.90 at ss_cold, and a high-pass
+* section leaves K near 0.85 around 2 GHz.
 .subckt board_input P RFIN
 
 * shunt C, 50 ohm side
-cin_shunt   P     n_cs   6.44p     $ sets the 50 ohm real part
-rin_shunt   n_cs  0      0.549     $ Q 50
+cin_shunt   P     n_cs   6.10p     $ sets the 50 ohm real part
+rin_shunt   n_cs  0      0.580     $ Q 50
 
 * series L to RFIN
-lin_series  P     n_ls   7.87n     $ cancels Cin and the gate bus, plus the transform
-rin_series  n_ls  RFIN   2.225     $ Q 20
+lin_series  P     n_ls   9.50n     $ cancels Cin and the gate bus, plus the transform
+rin_series  n_ls  RFIN   2.686     $ Q 20
 
 .ends board_input
 
 * ------------------------------------------------------------------
 * choke and output match
 * ------------------------------------------------------------------
-* The choke is the shunt element of the match. It tunes out about 4.8 pF
+* The choke is the shunt element of the match. It tunes out about 4.5 pF
 * at the drain, which then sees 47 ohm, the load line for 48 mA with the
-* swing left at 3.0 V.
+* swing left at 3.0 V. The series C is only a DC block, because smaller
+* values gained nothing at ff_hot and raised |delta| at 10 MHz.
 .subckt board_output VDD DRAIN P
 
 * choke, VDD to DRAIN
-lchoke      VDD    n_lc   6.02n    $ resonates the drain node, 84 mV DC drop at 49 mA
-rchoke      n_lc   DRAIN  1.702    $ Q 20
+lchoke      VDD    n_lc   7.00n    $ resonates the drain node, 97 mV DC drop at 49 mA
+rchoke      n_lc   DRAIN  1.979    $ Q 20
 
 * series C to the load
-cout_series DRAIN  n_co   36.1p    $ DC block, -4.9 ohm trims the drain load
-rout_series n_co   P      0.098    $ Q 50
+cout_series DRAIN  n_co   470p     $ DC block, 0.4 ohm at 900 MHz
+rout_series n_co   P      0.0075   $ Q 50
 
 .ends board_output

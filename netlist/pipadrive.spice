@@ -11,6 +11,6 @@ xbias  VDD VREF VRD VAMP VFOL IREF RDRAIN A VBIAS GATE VSS     pa_bias
 xen    VDD VSS EN IREF A VBIAS VREF VRD VAMP VFOL              pa_enable
 
 * input coupling
-xcin   RFIN GATE  sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5            $ 30 pF, series arm of the input match
+xcin   RFIN GATE  sky130_fd_pr__cap_mim_m3_1 w=80 l=80                  $ 12.9 pF, series arm of the input match
 
 .ends pipadrive

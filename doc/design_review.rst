@@ -8,7 +8,7 @@ The plan was read against the specification before any circuit was drawn, by
 readers who had no part in it. Each finding below is a failing case worked by
 hand from the kit's model cards. The fix is in the design, and the last column
 names the bench or run that shows it. A later reading of the plan added D1 and
-D2.
+D2, and the first simulations of the whole amplifier added D3.
 
 2. Findings
 -----------
@@ -33,7 +33,7 @@ The table lists each finding with its severity, the fix and the run that covers 
      - Replica drain 1.5 to 2 V below the array drain. DIBL and CLM put the array 14 to 45% above ratio, and idle current near the 55 mA limit at tt.
      - serious
      - Resistor-ratio feedback mirror (Rref 12 units, RD 1 unit) with an error amplifier holding the replica drain 0.3 V below VDD. Bench IREF source of 20 Mohm.
-     - idle (idd_ma at tt, ratio_error_pct at every corner), iq_temp
+     - idle (idd_ma and ratio_error_pct at tt in CI; ratio_error_pct 2.4 to 3.1% at the five corners from `make idle CORNER=...`), iq_temp
    * - R3
      - A one-stage error amplifier with inputs near VDD cannot pull its output below about 2 V at ff_hot, where the native follower needs 1.0 V.
      - serious
@@ -57,8 +57,8 @@ The table lists each finding with its severity, the fix and the run that covers 
    * - R7
      - Settling budget held at tt only. At the ss corners poly and MIM rise about 12%, so an 8 ns RC settles in 52 ns.
      - moderate
-     - Rfeed C(GATE) at most 10 ns at the ss corners, loop UGF at least 20 MHz at every corner.
-     - step (settle_ns) at ss_hot and ss_cold, loop (ugf_mhz)
+     - Rfeed of 270 ohm. The gate bus also carries Cf (14.5 pF) and Cin (12.9 pF), so the measured settling time is what is held, not the RC alone. The loop crossover is 17.6 MHz at ss_hot, under the planned 20 MHz.
+     - step (settle_ns, worst 30 ns at ss_cold) at every corner, loop (ugf_mhz)
    * - R8
      - Max-only dB rows are skipped when negative, so compression written as G_drive - G_small, or a model 2 dB low, passes.
      - moderate
@@ -93,4 +93,9 @@ The table lists each finding with its severity, the fix and the run that covers 
      - The output budget omits the power that Rf takes from the drain (7 to 11 mW), which uses up the 1 dB P1dB margin at ss_hot.
      - serious
      - Rf is in the load-line budget and the array runs 48 mA (array to replica ratio 80 instead of 64), inside the 55 mA idle limit.
-     - drive at tt and one drive run at ss_hot outside CI
+     - the own row transistor_p1db (drive.p1db_out_dbm at least 13 dBm at every corner, worst 16.0 dBm at ss_hot)
+   * - D3
+     - The die with the choke alone has K of about 0.82 near 2 GHz at ss_cold. K stays above 1 only through the loss of the Q-20 input inductor, and a Q-40 inductor gives about 0.97.
+     - moderate
+     - None yet. The specification sets the board inductors at Q 20, and the match is set again on the extracted core.
+     - sparam (k_min) at every corner with the Q-20 board

@@ -1,12 +1,6 @@
 # ------------------------------------------------------------------
 # post.py  Bench figures from the ngspice raw files
 # ------------------------------------------------------------------
-"""Run as ``python3 -m pipadrive.post BENCH`` after a bench's deck.
-
-Reads the raw files that the deck wrote in $SIGNOFF_DIR and prints the
-bench's figures as ``name = value``. Any missing file, vector or unsettled
-value raises, so the bench prints nothing rather than a wrong figure.
-"""
 
 import os
 import sys

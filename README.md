@@ -31,34 +31,67 @@ Linear 1 W Power Amplifier MMIC for the 900 MHz Band Using InGaP/GaAs HBT"
 
 The top cell is `pipadrive` in netlist/pipadrive.spice.
 
-| Port  | Type      | Description                                                      |
-|-------|-----------|------------------------------------------------------------------|
+| Port  | Type      | Description                                                                    |
+|-------|-----------|--------------------------------------------------------------------------------|
 | VDD   | supply    | 3.0 to 3.6 V, bias and enable blocks; the array is fed through the board choke |
-| VSS   | ground    | substrate and source returns                                     |
-| RFIN  | RF input  | through Cin to the gate bus, DC-free                             |
-| DRAIN | RF output | open drain of the array                                          |
-| IREF  | analog in | 50 uA temperature-flat sink from the SoC, about 0.3 V below VDD while enabled |
-| EN    | logic in  | high enables, 1.8 V logic (VIH 1.2 V) up to VDD                  |
+| VSS   | ground    | substrate and source returns                                                   |
+| RFIN  | RF input  | through Cin to the gate bus, DC-free                                           |
+| DRAIN | RF output | open drain of the array                                                        |
+| IREF  | analog in | 50 uA temperature-flat sink from the SoC, about 0.3 V below VDD while enabled  |
+| EN    | logic in  | high enables, 1.8 V logic (VIH 1.2 V) up to VDD                                |
 
 ## 3. Blocks
 
 Each leaf block is one hand-written SPICE subcircuit in netlist/, with the
 reason for each size beside the device.
 
-| Cell        | Contents |
-|-------------|----------|
+| Cell        | Contents                                                                                                                                                                                                  |
+|-------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | pa_core     | 16 unit cells of 25 fingers (5 um, L 0.5 um) with 50 ohm res_high_po gate ballast and 8 ohm res_generic_po degeneration, the replica (5 fingers, ballast and degeneration 5 times a cell's), edge dummies |
-| pa_bias     | res_high_po ratio string (Rref 12 units, RD 1 unit), two-stage Miller error amplifier, native source follower with a 0.5 mA sink, Cdec, Rfeed |
-| pa_feedback | Rf 250 ohm (res_high_po) in series with Cf 6.5 pF (cap_mim_m3_1), DRAIN to GATE |
-| pa_enable   | EN level shifter, 3.3 V inverters, clamps of A, VBIAS and IREF to VSS, supply switches |
+| pa_bias     | res_high_po ratio string (Rref 12 units, RD 1 unit), two-stage Miller error amplifier, native source follower with a 0.5 mA sink, Cdec, Rfeed                                                             |
+| pa_feedback | Rf 297 ohm (res_high_po) in series with Cf 14.5 pF (cap_mim_m3_1), DRAIN to GATE                                                                                                                         |
+| pa_enable   | EN level shifter, 3.3 V inverters, clamps of A, VBIAS and IREF to VSS, supply switches                                                                                                                    |
 
-The board networks (input match, choke and output match, Q 20 inductors and
-Q 50 capacitors) are in benches/board.spice. The gm/ID tables behind the
+The top level adds only Cin (12.9 pF, cap_mim_m3_1) between RFIN and the gate
+bus. The board networks (input match, choke and output match, Q 20 inductors
+and Q 50 capacitors) are in benches/board.spice. The gm/ID tables behind the
 sizes are printed by `make sizing`.
 
 ## 4. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (kit devices with junction
+areas and estimated wire loads, no layout) in one whole `signoff run
+signoff/pipadrive.toml` of this revision, over the five corners of the locked
+limits and 30 fixed-seed mismatch samples. The link-budget model is not built
+yet, so its rows are open.
+
+| Figure                       | Limit           | tt     | Worst  | At              |
+|------------------------------|-----------------|--------|--------|-----------------|
+| sparam.s21_db                | at least 12 dB  | 13.73  | 12.56  | ff_hot          |
+| sparam.s11_worst_db          | at most -10 dB  | -12.68 | -10.62 | ss_hot          |
+| sparam.k_min                 | above 1         | 1.079  | 1.034  | ss_cold         |
+| sparam.delta_max             | below 1         | 0.935  | 0.939  | ff_cold         |
+| loop.pm_deg                  | at least 50 deg | 66.5   | 63.0   | ff_hot          |
+| burst.gain_db                | at least 12 dB  | 13.70  | 12.54  | ff_hot          |
+| burst.startup_ns             | at most 1000 ns | 94     | 123    | ss_hot          |
+| burst.ioff_ua                | at most 10 uA   | 0.005  | 0.29   | ff_hot          |
+| step.settle_ns               | at most 50 ns   | 20.8   | 30.1   | ss_cold         |
+| drive.pout_dbm               | at least 13 dBm | 14.33  |        | tt only         |
+| drive.compression_db         | at most 1 dB    | 0.40   |        | tt only         |
+| idle.idd_ma                  | at most 55 mA   | 50.62  |        | tt only         |
+| iq_temp.drift_pct            | at most 6 %     | 0.037  |        | tt only         |
+| iq_mc.iq_ma, sigma/mean      | at most 0.03    | 0.0114 |        | tt, 30 samples  |
+| iq_mc.cell_dev_pct           | at most 10 %    | 1.28   | 1.28   | tt, sample 29   |
+| drive.p1db_out_dbm (own row) | at least 13 dBm | 16.61  | 16.04  | ss_hot          |
+| drive.pae_pct (stretch)      | at least 25 %   | 22.2   |        | tt only, missed |
+| model rows                   |                 |        |        | not built       |
+
+The drive level is 1 dBm available from a 50 ohm source, and the small-signal
+level is -20 dBm. The same run printed these figures without a limit at tt:
+loop.ugf_mhz 25.9 (17.6 at ss_hot, 39.3 at ff_cold), burst.iref_min_v
+-0.011 V, drive.peak_drain_v 6.38 V and idle.ratio_error_pct 2.69%. Runs of
+the idle bench at the other four corners (`make idle CORNER=...`) gave
+ratio_error_pct from 2.38% (ff_hot) to 3.07% (ss_cold).
 
 ## 5. Set-up and use
 
@@ -83,12 +116,12 @@ CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which calls
 
 ## 6. Layout of the repository
 
-| Folder     | Contents |
-|------------|----------|
-| netlist/   | the four leaf blocks and the top level |
-| benches/   | board networks and one ngspice deck per bench |
+| Folder     | Contents                                                              |
+|------------|-----------------------------------------------------------------------|
+| netlist/   | the four leaf blocks and the top level                                |
+| benches/   | board networks and one ngspice deck per bench                         |
 | pipadrive/ | raw-file reader and measurement code, run as each bench's post script |
-| sizing/    | gm/ID sweep deck and its script |
-| tests/     | pytest cases, with the decks they run in tests/cases/ |
-| signoff/   | sign-off configuration, the locked limits and the pending list |
-| doc/       | design review table and design failures |
+| sizing/    | gm/ID sweep deck and its script                                       |
+| tests/     | pytest cases, with the decks they run in tests/cases/                 |
+| signoff/   | sign-off configuration, the locked limits and the pending list        |
+| doc/       | design review table and design failures                               |

@@ -187,10 +187,10 @@ def main():
     print('Sizing tables at tt, 25 C, VDD 3.3 V (gate capacitance from an ac run at 100 MHz)')
     print_table(f'Unit finger, nfet_g5v0d10v5 L 0.5 um, one of {FINGERS_CELL}',
                 fin, VDD - 0.15, FINGER_W, cgg[:, 0], cgg[:, 1], scale=FINGERS_CELL)
-    print(f'\nNative follower: smallest L in the model bins {native_min_length():.2f} um, L 1 um used')
-    print_table('Native follower, nfet_05v0_nvt L 1 um', nat, 2.0, 10.0, cgg_nat[:, 0], cgg_nat[:, 1])
-    print_table('Error amplifier, nfet_g5v0d10v5 L 1 um', namp, 1.5, 10.0, cgg[:, 0], cgg[:, 2])
-    print_table('Error amplifier, pfet_g5v0d10v5 L 1 um (|VGS|, |VDS|)', pamp, 1.5, 10.0, cgg[:, 0], cgg[:, 3])
+    print(f'\nNative follower: smallest L in the model bins {native_min_length():.2f} um, L 0.9 um used')
+    print_table('Native follower, nfet_05v0_nvt L 0.9 um', nat, 2.0, 10.0, cgg_nat[:, 0], cgg_nat[:, 1])
+    print_table('Error amplifier, nfet_g5v0d10v5 L 2 um', namp, 1.5, 10.0, cgg[:, 0], cgg[:, 2])
+    print_table('Error amplifier, pfet_g5v0d10v5 L 2 um (|VGS|, |VDS|)', pamp, 1.5, 10.0, cgg[:, 0], cgg[:, 3])
 
     # bias point of the unit cell
     vgs, _, i_fin, _ = at_vds(fin, VDD - 0.15)

@@ -17,13 +17,13 @@ xrep   drep  grep  0  0  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=25 nf=5
 +      ad=7.25 as=7.25 pd=32.9 ps=32.9
 
 * native follower
-xnat   dnat  gnat  0  0  sky130_fd_pr__nfet_05v0_nvt    l=1 w=10 nf=1
+xnat   dnat  gnat  0  0  sky130_fd_pr__nfet_05v0_nvt    l=0.9 w=10 nf=1
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* error amplifier devices
-xna    dna   gna   0  0  sky130_fd_pr__nfet_g5v0d10v5  l=1 w=10 nf=1
+* error amplifier pair, loads and mirrors
+xna    dna   gna   0  0  sky130_fd_pr__nfet_g5v0d10v5  l=2 w=10 nf=1
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpa    dpa   gpa   vp vp sky130_fd_pr__pfet_g5v0d10v5  l=1 w=10 nf=1
+xpa    dpa   gpa   vp vp sky130_fd_pr__pfet_g5v0d10v5  l=2 w=10 nf=1
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bias at the working drain voltages

@@ -12,7 +12,7 @@ all: test signoff
 
 # Python packages of the measurement code
 deps:
-	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	$(PYTHON) -m pip install -q --no-cache-dir --root-user-action=ignore -r requirements.txt
 
 # measurement code
 test: deps

@@ -88,7 +88,7 @@ The table lists each finding with its severity, the fix and the run that covers 
      - The fingers' own poly resistance is in no netlist (the models have rgatemod = 0 and extraction is C-only). At 23 um fingers it adds about 94 ohm a cell, w Rg Ceff reaches 0.7 and ss_hot loses about 2 dB of S21.
      - serious
      - Fingers about 5 um wide, contacted at both ends, and their distributed resistance added to each unit cell as an estimated parasitic counted in the Rg budget.
-     - sparam (s21_db) at every corner
+     - sparam (s21_db) at every corner; make sizing prints w (Rg + Rfinger) Ceff of 0.27 at Av 11
    * - D2
      - The output budget omits the power that Rf takes from the drain (7 to 11 mW), which uses up the 1 dB P1dB margin at ss_hot.
      - serious

@@ -10,17 +10,11 @@
 .subckt pa_core_unit DRAIN GATE VSS
 
 * gate ballast, five stripes of 250 ohm in parallel
-xrg1   GATE  gb  VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13   $ Rg 50 ohm, w Rg Ceff 0.27 with rfing at Av 11
-xrg2   GATE  gb  VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
-xrg3   GATE  gb  VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
-xrg4   GATE  gb  VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
-xrg5   GATE  gb  VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
-
-* estimated parasitic, finger poly
-* The models carry no gate resistance and a C-only extraction adds none,
-* so the fingers' own poly is placed here: 48 ohm/sq x 10 sq / 12 for a
-* finger contacted at both ends, over 25 fingers.
-rfing  gb    g   1.6
+xrg1   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13   $ Rg 50 ohm, w Rg Ceff 0.27 at Av 11
+xrg2   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
+xrg3   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
+xrg4   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
+xrg5   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
 
 * power device
 xm     DRAIN g   s    VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=125 nf=25
@@ -62,8 +56,7 @@ xcell16  DRAIN GATE VSS  pa_core_unit
 * Five fingers against the array's 400 give the 1:80 ratio. One ballast
 * and one degeneration stripe keep each resistor at five times the cell's
 * value with the cell's current density.
-xrgr   VBIAS   rgb  VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13   $ 250 ohm, 5 x Rg
-rfingr rgb     rg   8                                              $ estimated parasitic, finger poly over 5 fingers
+xrgr   VBIAS   rg   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13   $ 250 ohm, 5 x Rg
 xmr    RDRAIN  rg   rs   VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=25 nf=5
 +      ad=7.25 as=7.25 pd=32.9 ps=32.9                             $ 0.6 mA
 xrsr   rs      VSS  sky130_fd_pr__res_generic_po  w=4 l=3.3       $ 40 ohm, 5 x Rs
@@ -73,11 +66,5 @@ xdum1  VSS VSS VSS VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=10 nf=2
 +      ad=2.9 as=2.9 pd=11.16 ps=21.16
 xdum2  VSS VSS VSS VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=10 nf=2
 +      ad=2.9 as=2.9 pd=11.16 ps=21.16
-
-* estimated wire loads
-cwgate   GATE    VSS  300f    $ gate bus along the row
-cwdrain  DRAIN   VSS  500f    $ drain bus to the pad
-cwbias   VBIAS   VSS  20f
-cwrdrain RDRAIN  VSS  20f
 
 .ends pa_core

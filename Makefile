@@ -6,7 +6,7 @@ CONFIG  := signoff/pipadrive.toml
 BENCHES := sparam loop burst step drive idle iq_temp iq_mc
 CORNER  ?= tt
 
-.PHONY: all deps test signoff pending benches sizing $(BENCHES) clean
+.PHONY: all deps test signoff pending benches sizing $(BENCHES) iq_mc_100 clean
 
 all: test signoff
 
@@ -31,6 +31,10 @@ $(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 benches: $(BENCHES)
+
+# mismatch with 100 fixed seeds, outside CI
+iq_mc_100: deps
+	signoff sim $(CONFIG) iq_mc --corner tt --samples 100
 
 # gm/ID tables at tt
 sizing:

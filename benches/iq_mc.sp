@@ -24,24 +24,26 @@ xdut    vdd     0       rfin    drain   iref en pipadrive
 xout    vddb    drain   p2                      board_output
 
 .control
-* unit-cell drain currents, probed by device name on the schematic
+* unit-cell source nodes
+* Devices are renumbered in the extracted core, so each cell's current is
+* read as the drop across its own degeneration, which names survive.
 save i(vchoke)
-save @m.xdut.xcore.xcell1.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell2.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell3.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell4.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell5.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell6.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell7.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell8.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell9.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell10.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell11.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell12.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell13.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell14.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell15.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.xcell16.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(xdut.xcore.xcell1.s)
+save v(xdut.xcore.xcell2.s)
+save v(xdut.xcore.xcell3.s)
+save v(xdut.xcore.xcell4.s)
+save v(xdut.xcore.xcell5.s)
+save v(xdut.xcore.xcell6.s)
+save v(xdut.xcore.xcell7.s)
+save v(xdut.xcore.xcell8.s)
+save v(xdut.xcore.xcell9.s)
+save v(xdut.xcore.xcell10.s)
+save v(xdut.xcore.xcell11.s)
+save v(xdut.xcore.xcell12.s)
+save v(xdut.xcore.xcell13.s)
+save v(xdut.xcore.xcell14.s)
+save v(xdut.xcore.xcell15.s)
+save v(xdut.xcore.xcell16.s)
 tran 1n 600n
 write iq_mc.raw all
 .endc

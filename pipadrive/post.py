@@ -237,13 +237,17 @@ def iq_mc(folder, cells=16):
     array = supply_current(plot, "vchoke")
     iq = measure.final_value(time, array, time[-1], band=10e-6)
 
-    currents = []
+    # A cell's current is its source voltage over Rs, and Rs is alike in
+    # every cell but for mismatch, so the departure from the mean is read
+    # from the voltages. Rs mismatch adds to the figure.
+    drops = []
     for index in range(1, cells + 1):
-        name = f"i(@m.xdut.xcore.xcell{index}.xm.msky130_fd_pr__nfet_g5v0d10v5[id])"
-        cell = np.real(rawfile.vector(plot, name))
-        currents.append(measure.final_value(time, cell, time[-1], band=1e-6))
-    currents = np.array(currents)
-    departures = np.abs(currents / np.mean(currents) - 1) * 100
+        source = signal(plot, f"v(xdut.xcore.xcell{index}.s)")
+        drops.append(measure.final_value(time, source, time[-1], band=10e-6))
+    drops = np.array(drops)
+    if np.any(drops <= 0):
+        raise MeasurementError("a unit cell's source node is not above VSS")
+    departures = np.abs(drops / np.mean(drops) - 1) * 100
 
     emit("iq_ma", iq * 1e3)
     emit("cell_dev_pct", measure.worst(departures, "max"))

@@ -485,3 +485,87 @@ def two_tone_ip3(freqs, amps, f1, f2):
     intercept_low = p_low + (p_low - p_im_low) / 2.0
     intercept_high = p_high + (p_high - p_im_high) / 2.0
     return min(intercept_low, intercept_high)
+
+
+# ------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------
+
+def peak_response(frequency, response, f_low, f_high):
+    """Largest |response| over [f_low, f_high], in dB, and its frequency."""
+    f_low = _positive(f_low, "f_low")
+    f_high = _positive(f_high, "f_high")
+    if f_high <= f_low:
+        raise MeasurementError(f"empty band {f_low:g} to {f_high:g} Hz")
+    frequency = np.asarray(frequency)
+    if np.iscomplexobj(frequency):
+        frequency = frequency.real
+    frequency = frequency.astype(float)
+    response = np.asarray(response)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 2:
+        raise MeasurementError("frequency and response must be 1-D and of one length")
+    if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0.0):
+        raise MeasurementError("frequency must be finite and rising")
+    slack = 1e-6
+    if frequency[0] > f_low * (1 + slack) or frequency[-1] < f_high * (1 - slack):
+        raise MeasurementError(
+            f"band {f_low:g} to {f_high:g} Hz lies outside the sweep "
+            f"({frequency[0]:g} to {frequency[-1]:g} Hz)")
+
+    inside = (frequency >= f_low * (1 - slack)) & (frequency <= f_high * (1 + slack))
+    magnitude = np.abs(response[inside])
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasurementError("response is not finite inside the band")
+    if np.any(magnitude == 0.0):
+        raise MeasurementError("response is zero inside the band")
+    index = int(np.argmax(magnitude))
+    return 20.0 * math.log10(magnitude[index]), float(frequency[inside][index])
+
+
+def _records_between(times, values, t_start, t_stop):
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise MeasurementError("times and values must be 1-D and of one length")
+    inside = (times > t_start) & (times <= t_stop)
+    if not np.any(inside):
+        raise MeasurementError(f"no sample between {t_start:g} and {t_stop:g} s")
+    values = values[inside]
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("values between the steps are not finite")
+    return values
+
+
+def excursion(times, values, t_start, t_stop, before, after):
+    """Largest departure beyond the span of the settled values before and after.
+
+    Only samples in (t_start, t_stop] count. The result is positive above
+    the span, negative below it and zero inside it.
+    """
+    before = _number(before, "value before")
+    after = _number(after, "value after")
+    values = _records_between(times, values, t_start, t_stop)
+    above = values.max() - max(before, after)
+    below = min(before, after) - values.min()
+    if max(above, below) <= 0.0:
+        return 0.0
+    return float(above) if above >= below else -float(below)
+
+
+def envelope_dip_db(times, amps, t_start, t_stop, before, after):
+    """Deepest fall of amps below the lower settled amplitude, in dB.
+
+    Only samples in (t_start, t_stop] count, and a record that never falls
+    below both settled amplitudes gives zero.
+    """
+    floor = min(_magnitude(before, "amplitude before"),
+                _magnitude(after, "amplitude after"))
+    amps = _records_between(times, np.abs(np.asarray(amps)), t_start, t_stop)
+    lowest = amps.min()
+    if lowest >= floor:
+        return 0.0
+    if lowest == 0.0:
+        raise MeasurementError("amplitude falls to zero")
+    return 20.0 * math.log10(floor / lowest)

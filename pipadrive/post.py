@@ -19,6 +19,10 @@ DRIVE_DBM = 1.0
 SMALL_SIGNAL_DBM = -20.0
 IQ_TEMPERATURES = (-40, -15, 0, 25, 50, 85)
 WINDOW = 20e-9
+SUPPLY_BAND = (100e3, 1e9)
+SUPPLY_STEPS = (150e-9, 450e-9)
+SUPPLY_STEP_V = 0.6
+SUPPLY_EDGES = (("5ns", "supply_5n.raw"), ("100ns", "supply_100n.raw"))
 
 
 # ---------------------------------------------------------------- helpers
@@ -249,6 +253,46 @@ def iq_mc(folder, cells=16):
     emit("cell_dev_pct", measure.worst(departures, "max"))
 
 
+def supply(folder):
+    ac = only_plot(folder / "supply_ac.raw")
+    frequency = np.real(rawfile.vector(ac, "frequency"))
+    gain_db, f_peak = measure.peak_response(frequency, rawfile.vector(ac, "v(xdut.vbias)"),
+                                            *SUPPLY_BAND)
+    emit("vbias_gain_db", gain_db)
+    emit("vbias_gain_mhz", f_peak / 1e6)
+
+    for label, name in SUPPLY_EDGES:
+        plot = only_plot(folder / name)
+        time = signal(plot, "time")
+        rail = signal(plot, "v(vdd)")
+        vbias = signal(plot, "v(xdut.vbias)")
+        output = signal(plot, "v(p2)")
+        marks = (*SUPPLY_STEPS, time[-1])
+
+        # settled states before each step and at the end
+        rails = [measure.final_value(time, rail, mark, band=1e-3) for mark in marks]
+        biases = [measure.final_value(time, vbias, mark, band=1e-3) for mark in marks]
+        amplitudes = [abs(settled_phasor(time, output, mark)[1]) for mark in marks]
+        for k in range(len(marks) - 1):
+            if abs(abs(rails[k + 1] - rails[k]) - SUPPLY_STEP_V) > 0.05:
+                raise MeasurementError(
+                    f"{name}: supply moved {rails[k + 1] - rails[k]:+.3f} V, "
+                    f"not {SUPPLY_STEP_V} V")
+
+        excursions, dips = [], []
+        for k in range(len(marks) - 1):
+            t_step, t_stop = marks[k], marks[k + 1]
+            times, means = measure.period_means(time, vbias, F0, t_step, t_stop)
+            excursions.append(measure.excursion(times, means, t_step, t_stop,
+                                                biases[k], biases[k + 1]))
+            times, amps = measure.period_amplitudes(time, output, F0, t_step, t_stop)
+            dips.append(measure.envelope_dip_db(times, amps, t_step, t_stop,
+                                                amplitudes[k], amplitudes[k + 1]))
+
+        emit(f"vbias_{label}_mv", max(excursions, key=abs) * 1e3)
+        emit(f"dip_{label}_db", max(dips))
+
+
 BENCHES = {
     "sparam": sparam,
     "idle": idle,
@@ -257,6 +301,7 @@ BENCHES = {
     "step": step,
     "drive": drive,
     "iq_mc": iq_mc,
+    "supply": supply,
 }
 
 

@@ -4,18 +4,19 @@
 
 .subckt pa_feedback DRAIN GATE VSS
 
-* Rf, two 595 ohm stripes in parallel
-* Rollett K at ss_cold sets the ceiling on Rf. Each 10 ohm more gives about
-* 0.18 dB of S21 at ff_hot and costs about 0.012 of K.
-xrf1   DRAIN  mid  VSS  sky130_fd_pr__res_high_po  w=5.73 l=9.2    $ Rf 297 ohm, carries up to 10 mA peak
-xrf2   DRAIN  mid  VSS  sky130_fd_pr__res_high_po  w=5.73 l=9.2
+* Rf, two 1.1 kohm stripes in parallel
+* Rf sets the gain (about Rf / 50 - 1) and is raised from 297 ohm so that
+* the series input resistor in pipadrive.spice can buy the die's own
+* stability. Each ohm of loss bought this way costs less S21 than the
+* gain that the higher Rf returns.
+xrf1   DRAIN  mid  VSS  sky130_fd_pr__res_high_po  w=5.73 l=18.15   $ Rf 550 ohm, carries up to 6 mA peak
+xrf2   DRAIN  mid  VSS  sky130_fd_pr__res_high_po  w=5.73 l=18.15
 
 * Cf, DC block
-* Cf is well above a DC-block value so that the pair stays resistive near
-* 1 GHz, where K is least. It stops at 14.5 pF because the gate bus recovers
-* from a drive step through Cf, Rf and Rfeed (30 ns at ss_cold).
-xcf1   mid    GATE      sky130_fd_pr__cap_mim_m3_1  w=60 l=60       $ Cf 14.5 pF, 12 ohm at 900 MHz
-xcf2   mid    GATE      sky130_fd_pr__cap_mim_m3_1  w=60 l=60
+* Cf keeps the pair resistive near 1 GHz (22 ohm against Rf) and is scaled
+* with 1/Rf, so the drive-step recovery through Cf and Rf stays near 4 ns.
+xcf1   mid    GATE      sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6   $ Cf 8 pF
+xcf2   mid    GATE      sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6
 
 * estimated wire loads
 cwmid  mid    VSS  30f

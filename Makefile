@@ -6,7 +6,7 @@ CONFIG  := signoff/pipadrive.toml
 BENCHES := sparam loop burst step drive idle iq_temp iq_mc
 CORNER  ?= tt
 
-.PHONY: all deps test signoff pending benches sizing $(BENCHES) clean
+.PHONY: all deps test signoff pending benches sizing crossings $(BENCHES) clean
 
 all: test signoff
 
@@ -31,6 +31,10 @@ $(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 benches: $(BENCHES)
+
+# shortest benches at the crossings of the ranges, into doc/crossings.md
+crossings: deps
+	$(PYTHON) benches/crossings.py
 
 # gm/ID tables at tt
 sizing:

@@ -21,12 +21,12 @@
 .param f_q = 900meg
 
 * shunt C, 50 ohm side
-cin_shunt   P     n_cs   4.75p     $ sets the 50 ohm real part
-rin_shunt   n_cs  0      0.745     $ Q 50
+cin_shunt   P     n_cs   5.00p     $ sets the 50 ohm real part
+rin_shunt   n_cs  0      0.707     $ Q 50
 
 * series L to RFIN
-lin_series  P     n_ls   11.0n     $ cancels Cin and the gate bus, plus the transform
-rin_series  n_ls  RFIN   {6.2832 * f_q * 11.0n / q}
+lin_series  P     n_ls   10.75n    $ cancels Cin and the gate bus, plus the transform
+rin_series  n_ls  RFIN   {6.2832 * f_q * 10.75n / q}
 
 .ends board_input
 

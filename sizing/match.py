@@ -5,13 +5,16 @@
 """Simulate the die as a two-port at each corner, then embed it in the
 board networks of benches/board.spice by ABCD matrices.
 
-Usage: python3 sizing/match.py [CORNER ...]
+Usage: python3 sizing/match.py [--search] [CORNER ...]
 
 The die is netlist/pipadrive.spice with its DC feed through an ideal
 choke, so the board can be varied without another simulation. The
 printed figures are those of benches/sparam.sp (Q 20) and
-benches/sparam_q100.sp (Q 100), which remain the reference.
+benches/sparam_q100.sp (Q 100), which remain the reference. --search
+steps the board values around BOARD and keeps the set with the best
+worst-case S21 that holds S11, K and |delta| at every corner given.
 """
+import itertools
 import os
 import subprocess
 import sys
@@ -38,13 +41,16 @@ CELLS = ['pa_core', 'pa_bias', 'pa_feedback', 'pa_enable', 'pipadrive']
 # the Q given to each evaluation.
 
 BOARD = {
-    'c_in_shunt':  4.75e-12,
-    'l_in_series': 11.0e-9,
-    'l_choke':     7.00e-9,
+    'c_in_shunt':   5.00e-12,
+    'l_in_series':  10.75e-9,
+    'l_choke':      7.00e-9,
     'c_out_series': 470e-12,
-    'l_out_series': 0.0,
-    'c_out_shunt':  0.0,
 }
+
+# search steps and the margins it must keep
+STEPS = {'c_in_shunt': 0.25e-12, 'l_in_series': 0.25e-9, 'l_choke': 0.5e-9}
+S11_MAX = -11.5
+K_MIN = 1.05
 
 
 # ---------------------------------------------------------------- corners
@@ -199,67 +205,127 @@ def cascade(*stages):
 
 
 # ---------------------------------------------------------------- embedding
+# Port 1, shunt C, series L, die, shunt choke to AC ground, series C,
+# port 2. The choke's VDD end is an AC ground.
 
-def embed(frequency, s_die, board, q, extra=None):
-    """S-parameters of board input, die, board output. extra adds ideal
-    on-die trial elements: r_in (series at RFIN), r_drain and c_drain
-    (shunt RC across the drain)."""
-    extra = extra or {}
-    n = frequency.size
-    ones = np.ones(n, dtype=complex)
+def embed(frequency, s_die, board, q):
     stages = [shunt(1 / capacitor(frequency, board['c_in_shunt'])),
-              series(inductor(frequency, board['l_in_series'], q))]
-    if extra.get('r_in'):
-        stages.append(series(extra['r_in'] * ones))
-    stages.append(s_to_abcd(s_die))
-    if extra.get('r_drain'):
-        z = extra['r_drain'] * ones
-        if extra.get('c_drain'):
-            z = z + 1 / (2j * np.pi * frequency * extra['c_drain'])
-        stages.append(shunt(1 / z))
-    stages.append(shunt(1 / inductor(frequency, board['l_choke'], q)))
-    stages.append(series(capacitor(frequency, board['c_out_series'])))
-    if board.get('l_out_series'):
-        stages.append(series(inductor(frequency, board['l_out_series'], q)))
-    if board.get('c_out_shunt'):
-        stages.append(shunt(1 / capacitor(frequency, board['c_out_shunt'])))
+              series(inductor(frequency, board['l_in_series'], q)),
+              s_to_abcd(s_die),
+              shunt(1 / inductor(frequency, board['l_choke'], q)),
+              series(capacitor(frequency, board['c_out_series']))]
     return abcd_to_s(cascade(*stages))
 
 
-def figures(die, board, q, extra=None):
-    (f_wide, s_wide), (f_band, s_band) = die
-    wide = embed(f_wide, s_wide, board, q, extra)
-    band = embed(f_band, s_band, board, q, extra)
-    k, delta = measure.rollett(wide[:, 0, 0], wide[:, 0, 1], wide[:, 1, 0], wide[:, 1, 1])
-    inside = (f_wide >= WIDE[0] * 0.999) & (f_wide <= WIDE[1] * 1.001)
-    s21_db = np.interp(F0, f_band, 20 * np.log10(np.abs(band[:, 1, 0])))
-    s11_db = 20 * np.log10(np.abs(band[:, 0, 0]))
-    worst_k = np.argmin(np.where(inside, k, np.inf))
-    return {'s21_db': s21_db, 's11_worst_db': s11_db.max(), 'k_min': k[worst_k],
-            'k_min_mhz': f_wide[worst_k] / 1e6, 'delta_max': delta[inside].max()}
+def rollett(s):
+    return measure.rollett(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
 
+
+def figures(die, board, q):
+    (f_wide, s_wide), (f_band, s_band) = die
+    wide = embed(f_wide, s_wide, board, q)
+    band = embed(f_band, s_band, board, q)
+    k, delta = rollett(wide)
+    inside = (f_wide >= WIDE[0] * 0.999) & (f_wide <= WIDE[1] * 1.001)
+    worst_k = np.argmin(np.where(inside, k, np.inf))
+    return {'s21_db': np.interp(F0, f_band, 20 * np.log10(np.abs(band[:, 1, 0]))),
+            's11_worst_db': (20 * np.log10(np.abs(band[:, 0, 0]))).max(),
+            'k_min': k[worst_k],
+            'k_min_mhz': f_wide[worst_k] / 1e6,
+            'delta_max': delta[inside].max()}
+
+
+# ---------------------------------------------------------------- die alone
 
 def die_stability(die):
-    """K of the die alone, at 900 MHz and its least over the sweep."""
+    """K of the die alone at 900 MHz, and its least from 100 MHz up."""
     (f_wide, s_wide), _ = die
-    k, _ = measure.rollett(s_wide[:, 0, 0], s_wide[:, 0, 1], s_wide[:, 1, 0], s_wide[:, 1, 1])
-    return np.interp(F0, f_wide, k), k.min(), f_wide[np.argmin(k)] / 1e6
+    k, _ = rollett(s_wide)
+    above = f_wide >= 100e6
+    least = np.argmin(np.where(above, k, np.inf))
+    return np.interp(F0, f_wide, k), k[least], f_wide[least] / 1e6
+
+
+def output_match(die, board):
+    """S21 against the available gain G_A = |S21|^2 / (1 - |S22|^2) of
+    board input, die and choke into 50 ohm, at 900 MHz. Equal figures
+    mean the drain is already conjugately matched, and no lossless
+    output network can add small-signal gain."""
+    _, (f_band, s_band) = die
+    at = np.argmin(np.abs(f_band - F0))
+    frequency = f_band[at:at + 1]
+    stages = [shunt(1 / capacitor(frequency, board['c_in_shunt'])),
+              series(inductor(frequency, board['l_in_series'], 20)),
+              s_to_abcd(s_band[at:at + 1]),
+              shunt(1 / inductor(frequency, board['l_choke'], 20))]
+    s = abcd_to_s(cascade(*stages))[0]
+    available = abs(s[1, 0]) ** 2 / (1 - abs(s[1, 1]) ** 2)
+    z_out = Z0 * (1 + s[1, 1]) / (1 - s[1, 1])
+    return 20 * np.log10(abs(s[1, 0])), 10 * np.log10(available), z_out
+
+
+# ---------------------------------------------------------------- search
+
+def worst(dies, board):
+    result = {'s21_db': np.inf, 's11_worst_db': -np.inf, 'k_min': np.inf, 'delta_max': 0.0}
+    for die in dies.values():
+        for q in (20, 100):
+            r = figures(die, board, q)
+            if q == 20:
+                result['s21_db'] = min(result['s21_db'], r['s21_db'])
+                result['s11_worst_db'] = max(result['s11_worst_db'], r['s11_worst_db'])
+            result['k_min'] = min(result['k_min'], r['k_min'])
+            result['delta_max'] = max(result['delta_max'], r['delta_max'])
+    return result
+
+
+def search(dies, board, span=3):
+    best, best_figures = None, None
+    names = list(STEPS)
+    grids = [board[name] + STEPS[name] * np.arange(-span, span + 1) for name in names]
+    for values in itertools.product(*grids):
+        trial = dict(board, **dict(zip(names, values)))
+        r = worst(dies, trial)
+        if r['s11_worst_db'] > S11_MAX or r['k_min'] < K_MIN or r['delta_max'] >= 1:
+            continue
+        if best is None or r['s21_db'] > best_figures['s21_db']:
+            best, best_figures = trial, r
+    return best, best_figures
 
 
 # ---------------------------------------------------------------- report
 
-def main(names):
+def main(arguments):
+    do_search = '--search' in arguments
     corners = limits_corners()
-    names = names or list(corners)
+    names = [name for name in arguments if name != '--search'] or list(corners)
+    dies = {name: die_sparameters(corners[name]) for name in names}
+
     print(f"{'corner':10s} {'Q':>4s} {'S21 dB':>8s} {'S11 dB':>8s} {'K min':>7s} {'at MHz':>7s} {'delta':>7s}")
-    for name in names:
-        die = die_sparameters(corners[name])
+    for name, die in dies.items():
         for q in (20, 100):
             r = figures(die, BOARD, q)
             print(f"{name:10s} {q:4d} {r['s21_db']:8.3f} {r['s11_worst_db']:8.3f} "
                   f"{r['k_min']:7.4f} {r['k_min_mhz']:7.0f} {r['delta_max']:7.4f}")
+
+    print()
+    print(f"{'corner':10s} {'die K':>7s} {'least':>7s} {'at MHz':>7s} {'S21 dB':>8s} {'G_A dB':>8s} {'output ohm':>16s}")
+    for name, die in dies.items():
         k_f0, k_least, at = die_stability(die)
-        print(f"{name:10s}  die alone: K {k_f0:.3f} at 900 MHz, least {k_least:.3f} at {at:.0f} MHz")
+        s21_db, available_db, z_out = output_match(die, BOARD)
+        print(f"{name:10s} {k_f0:7.3f} {k_least:7.3f} {at:7.0f} {s21_db:8.3f} {available_db:8.3f} "
+              f"{z_out.real:8.1f} {z_out.imag:+6.1f}j")
+
+    if do_search:
+        best, r = search(dies, BOARD)
+        print()
+        if best is None:
+            print('search: no board values hold the margins')
+            sys.exit(1)
+        for name in STEPS:
+            print(f'{name:12s} {best[name]:.3g}')
+        print(f"worst: S21 {r['s21_db']:.3f} dB, S11 {r['s11_worst_db']:.3f} dB, "
+              f"K {r['k_min']:.4f}, |delta| {r['delta_max']:.4f}")
 
 
 if __name__ == '__main__':

@@ -22,9 +22,9 @@ rsrc    p1      0       50
 rload   p2      0       50
 
 * ------------------------------------------------------------ amplifier
-* The leaves are joined as in pipadrive.spice, Cin included, except that
-* VBIAS is split into vbias (follower side, with the enable clamp) and
-* vbias_core (replica gate) for the probe.
+* The leaves are joined as in pipadrive.spice, input resistor and Cin
+* included, except that VBIAS is split into vbias (follower side, with
+* the enable clamp) and vbias_core (replica gate) for the probe.
 xcore   drain   gate    vbias_core  rdrain  0                                 pa_core
 xfb     drain   gate    0                                                     pa_feedback
 xbias   vdd     vref    vrd     vamp    vfol    iref    rdrain  a   vbias   gate    0   pa_bias

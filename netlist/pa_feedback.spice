@@ -5,10 +5,10 @@
 .subckt pa_feedback DRAIN GATE VSS
 
 * Rf, two 1.1 kohm stripes in parallel
-* Rf sets the gain (about Rf / 50 - 1) and is raised from 297 ohm so that
-* the series input resistor in pipadrive.spice can buy the die's own
-* stability. Each ohm of loss bought this way costs less S21 than the
-* gain that the higher Rf returns.
+* Rf sets the gain (about Rf / 50 - 1), and the input resistor in
+* pipadrive.spice sets K. At equal K with Q-100 board parts, 550 ohm gives
+* about 1 dB more S21 at ff_hot than 297 ohm. Above 700 ohm the return
+* levels off and the least K moves below 700 MHz.
 xrf1   DRAIN  mid  VSS  sky130_fd_pr__res_high_po  w=5.73 l=18.15   $ Rf 550 ohm, carries up to 6 mA peak
 xrf2   DRAIN  mid  VSS  sky130_fd_pr__res_high_po  w=5.73 l=18.15
 

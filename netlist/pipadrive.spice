@@ -11,10 +11,10 @@ xbias  VDD VREF VRD VAMP VFOL IREF RDRAIN A VBIAS GATE VSS     pa_bias
 xen    VDD VSS EN IREF A VBIAS VREF VRD VAMP VFOL              pa_enable
 
 * input loss and coupling
-* The series resistor is the die's own in-band loss. Without it K at
-* 900 MHz is 0.89 to 0.97 and only the Q-20 board inductors hold the
-* amplifier stable, so a better inductor could make it oscillate.
-xrin   RFIN  rin  sky130_fd_pr__res_generic_po w=30 l=5.3              $ 8.5 ohm, K above 1 with Q-100 board parts
+* The series resistor is the die's own in-band loss, so that a low-loss
+* board cannot make the amplifier oscillate. Its spread follows Rf, so
+* it takes more gain where the gain is highest.
+xrin   RFIN  rin  sky130_fd_pr__res_generic_po w=30 l=5.3              $ 8.5 ohm, die K 1.03 to 1.12 at 900 MHz
 xcin   rin   GATE sky130_fd_pr__cap_mim_m3_1 w=80 l=80                 $ 12.9 pF, series arm of the input match
 
 .ends pipadrive

@@ -32,7 +32,6 @@ Z0 = 50.0
 F0 = 900e6
 F_Q = 900e6
 Q_CAP = 50.0
-BAND = (860e6, 960e6)
 WIDE = (10e6, 6e9)
 CELLS = ['pa_core', 'pa_bias', 'pa_feedback', 'pa_enable', 'pipadrive']
 

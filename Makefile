@@ -3,10 +3,10 @@
 # ------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIG  := signoff/pipadrive.toml
-BENCHES := sparam loop burst step drive idle iq_temp iq_mc
+BENCHES := sparam sparam_q100 loop burst step drive idle iq_temp iq_mc supply
 CORNER  ?= tt
 
-.PHONY: all deps test signoff pending benches sizing $(BENCHES) iq_mc_100 clean
+.PHONY: all deps test signoff pending benches sizing crossings iq_mc_100 $(BENCHES) clean
 
 all: test signoff
 
@@ -35,6 +35,10 @@ benches: $(BENCHES)
 # mismatch with 100 fixed seeds, outside CI
 iq_mc_100: deps
 	signoff sim $(CONFIG) iq_mc --corner tt --samples 100
+
+# shortest benches at the crossings of the ranges, into doc/crossings.md
+crossings: deps
+	$(PYTHON) benches/crossings.py
 
 # gm/ID tables at tt
 sizing:

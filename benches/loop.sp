@@ -98,6 +98,13 @@ if vecmax(above) > 0
   end
 end
 
+* A margin beyond 180 degrees means the phase rose through the band, which
+* right-half-plane poles of the loop gain give, and the margin is void.
+if pm > 180 or pm < -180
+  echo "error: phase margin outside -180 to 180 degrees"
+  quit 1
+end
+
 let pm_deg  = pm
 let ugf_mhz = ugf / 1e6
 print pm_deg

@@ -1,0 +1,434 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# pa_core.py  Layout of the ballasted array as GDS
+# ------------------------------------------------------------------
+import math
+import pathlib
+
+import gdstk
+
+OUTPUT = pathlib.Path("build/gds/pa_core.gds")
+GRID = 0.005
+
+# ---------------------------------------------------------------- layers
+DIFF   = (65, 20)
+TAP    = (65, 44)
+POLY   = (66, 20)
+POLYRES = (66, 13)
+LICON  = (66, 44)
+LI     = (67, 20)
+MCON   = (67, 44)
+MET1   = (68, 20)
+VIA1   = (68, 44)
+MET2   = (69, 20)
+VIA2   = (69, 44)
+MET3   = (70, 20)
+VIA3   = (70, 44)
+MET4   = (71, 20)
+VIA4   = (71, 44)
+MET5   = (72, 20)
+HVI    = (75, 20)
+RPM    = (86, 20)
+NSDM   = (93, 44)
+PSDM   = (94, 20)
+NPC    = (95, 20)
+HVNTM  = (125, 20)
+LABEL  = {MET1: 5, MET2: 5, MET3: 5, MET4: 5, MET5: 5}
+
+# ---------------------------------------------------------------- cuts
+# size, spacing, enclosure by the lower and upper layer
+CUTS = {
+    LICON: (0.17, 0.17),
+    MCON:  (0.17, 0.19),
+    VIA1:  (0.15, 0.17),
+    VIA2:  (0.20, 0.20),
+    VIA3:  (0.20, 0.20),
+    VIA4:  (0.80, 0.80),
+}
+
+# ---------------------------------------------------------------- devices
+FINGER_W   = 5.0      # nfet_g5v0d10v5 finger width
+GATE_L     = 0.5
+SD_W       = 0.29     # contacted source or drain strip
+PITCH      = GATE_L + SD_W
+UNIT_FINGERS    = 25
+REPLICA_FINGERS = 5
+DUMMY_FINGERS   = 2
+
+RG_W, RG_L = 5.73, 3.13   # res_high_po stripe
+RG_HEAD    = 2.08
+RG_GAP     = 0.48
+RS_W, RS_L = 4.0, 3.3     # res_generic_po stripe
+RS_HEAD    = 2.15
+RS_GAP     = 0.21
+STRIPES    = 5
+
+# ---------------------------------------------------------------- floorplan
+# Heights in um from the bottom of the diffusion.
+TAP_TOP   = (5.82, 6.11)
+TAP_BOT   = (-1.11, -0.82)
+SBAR      = (-5.3, -1.4)
+RS_Y0     = -10.8
+RDBAR     = (6.35, 6.85)
+DBUS      = (7.0, 19.0)
+RG_Y0     = 20.0
+GBUS      = (RG_Y0 + RG_HEAD + RG_L, 33.0)
+TOP       = 35.0
+STRAP     = (-38.75, -8.75)
+
+COLUMN    = 32.0      # unit cell pitch along the row
+DIFF_X    = 1.5       # diffusion inside its column
+CELLS_HALF = 8
+CELL_CURRENT = 3e-3
+
+# Sheet resistance in ohm/sq, extract style ngspice of
+# $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (resist, mohm/sq)
+SHEET = {"met3": 0.047, "met4": 0.047, "met5": 0.029}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Sheet:
+    """A gdstk cell with rectangles and contact arrays."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def cuts(self, layer, x0, y0, x1, y1):
+        """Fill a box with as many cuts as fit, centred."""
+        size, space = CUTS[layer]
+        step = size + space
+        nx = int((x1 - x0 - size) / step + 1e-6) + 1
+        ny = int((y1 - y0 - size) / step + 1e-6) + 1
+        if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
+            raise ValueError(f"no room for {layer} in {x0} {y0} {x1} {y1}")
+        left = snap(x0 + (x1 - x0 - (nx - 1) * step - size) / 2)
+        bottom = snap(y0 + (y1 - y0 - (ny - 1) * step - size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x = left + i * step
+                y = bottom + j * step
+                self.rect(layer, x, y, x + size, y + size)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)),
+                                  layer=layer[0], texttype=LABEL[layer]))
+
+
+def fet_width(fingers):
+    return fingers * PITCH + SD_W
+
+
+# ---------------------------------------------------------------- transistor
+def draw_fet(sheet, x0, fingers, source_to, drain_to):
+    """Thick-oxide nfet with shared strips, gates contacted at both ends.
+
+    Source strips run down to source_to and drain strips up to drain_to;
+    the gate lane runs on met1 left of the diffusion. Returns the x spans
+    of the source strips, the drain strips and the gate lane.
+    """
+    width = fet_width(fingers)
+    sheet.rect(DIFF, x0, 0, x0 + width, FINGER_W)
+    sheet.rect(NSDM, x0 - 0.125, -0.125, x0 + width + 0.125, FINGER_W + 0.125)
+    sheet.rect(HVNTM, x0 - 0.185, -0.185, x0 + width + 0.185, FINGER_W + 0.185)
+
+    # gate fingers and their contact bars
+    for j in range(fingers):
+        gx = x0 + j * PITCH + SD_W
+        sheet.rect(POLY, gx, -0.44, gx + GATE_L, FINGER_W + 0.44)
+        for y in (FINGER_W + 0.19, -0.36):
+            sheet.rect(LICON, gx + 0.165, y, gx + 0.335, y + 0.17)
+    first = x0 + SD_W + 0.165
+    last = x0 + (fingers - 1) * PITCH + SD_W + 0.335
+    for y, outward in ((FINGER_W + 0.19, 0.08), (-0.36, -0.08)):
+        sheet.rect(NPC, first - 0.1, y - 0.1, last + 0.1, y + 0.27)
+        sheet.rect(LI, x0 - 0.8, y, last + 0.08, y + 0.17)
+        sheet.rect(LI, x0 - 0.8, y + outward, last + 0.08, y + 0.17 + outward)
+        sheet.rect(MCON, x0 - 0.64, y, x0 - 0.47, y + 0.17)
+    lane = (x0 - 0.75, x0 - 0.35)
+
+    # source and drain strips
+    sources, drains = [], []
+    for i in range(fingers + 1):
+        sx = x0 + i * PITCH
+        sheet.rect(LI, sx + 0.06, 0, sx + 0.23, FINGER_W)
+        sheet.cuts(LICON, sx + 0.06, 0.06, sx + 0.23, FINGER_W - 0.06)
+        sheet.cuts(MCON, sx + 0.06, 0.03, sx + 0.23, FINGER_W - 0.03)
+        strip = (sx - 0.015, sx + 0.305)
+        if i % 2 == 0:
+            sheet.rect(MET1, strip[0], source_to, strip[1], FINGER_W + 0.06)
+            sources.append(strip)
+        else:
+            sheet.rect(MET1, strip[0], -0.06, strip[1], drain_to)
+            drains.append(strip)
+    return sources, drains, lane
+
+
+def draw_vss_lane(sheet, x0, x1):
+    """met1 from both tap strips down onto the strap."""
+    sheet.rect(MET1, x0, STRAP[1] - 1.8, x1, TAP_TOP[1] + 0.1)
+    for tap in (TAP_TOP, TAP_BOT):
+        sheet.cuts(MCON, x0 + 0.06, tap[0] + 0.06, x1 - 0.06, tap[1] - 0.06)
+
+
+# ---------------------------------------------------------------- resistors
+def draw_rg(sheet, x0, stripes):
+    """res_high_po stripes side by side; returns the head spans in x."""
+    y0 = RG_Y0
+    length = 2 * RG_HEAD + RG_L
+    span = stripes * RG_W + (stripes - 1) * RG_GAP
+    sheet.rect(RPM, x0 - 0.2, y0 - 0.2, x0 + span + 0.2, y0 + length + 0.2)
+    sheet.rect(PSDM, x0 - 0.11, y0 - 0.11, x0 + span + 0.11, y0 + length + 0.11)
+    for k in range(stripes):
+        sx = x0 + k * (RG_W + RG_GAP)
+        sheet.rect(POLY, sx, y0, sx + RG_W, y0 + length)
+        sheet.rect(NPC, sx - 0.095, y0 - 0.095, sx + RG_W + 0.095, y0 + length + 0.095)
+        sheet.rect(POLYRES, sx, y0 + RG_HEAD, sx + RG_W, y0 + RG_HEAD + RG_L)
+        # slot contacts, as the kit draws them on this resistor
+        top = y0 + length
+        for slot in range(8):
+            cx = sx + 0.285 + slot * 0.71
+            sheet.rect(LICON, cx, y0 + 0.08, cx + 0.19, y0 + 2.08)
+            sheet.rect(LICON, cx, top - 2.08, cx + 0.19, top - 0.08)
+        sheet.rect(LI, sx, y0, sx + RG_W, y0 + 2.16)
+        sheet.rect(LI, sx, top - 2.16, sx + RG_W, top)
+        sheet.cuts(MCON, sx + 0.08, y0 + 0.09, sx + RG_W - 0.08, y0 + 2.07)
+        sheet.cuts(MCON, sx + 0.08, top - 2.07, sx + RG_W - 0.08, top - 0.09)
+    # heads joined on met1
+    sheet.rect(MET1, x0 + 0.02, y0 + 0.06, x0 + span - 0.02, y0 + 2.105)
+    top = y0 + length
+    sheet.rect(MET1, x0 + 0.02, top - 2.105, x0 + span - 0.02, top - 0.06)
+    return span
+
+
+def draw_rs(sheet, x0, stripes):
+    """res_generic_po stripes side by side."""
+    y0 = RS_Y0
+    length = 2 * RS_HEAD + RS_L
+    span = stripes * RS_W + (stripes - 1) * RS_GAP
+    for k in range(stripes):
+        sx = x0 + k * (RS_W + RS_GAP)
+        sheet.rect(POLY, sx, y0, sx + RS_W, y0 + length)
+        sheet.rect(POLYRES, sx, y0 + RS_HEAD, sx + RS_W, y0 + RS_HEAD + RS_L)
+        for row, lo, hi in ((y0 + 0.08, y0 + 0.25, y0 + RS_HEAD - 0.085),
+                            (y0 + length - 0.25, y0 + length - RS_HEAD + 0.085,
+                             y0 + length - 0.25)):
+            sheet.cuts(LICON, sx + 0.2, row, sx + RS_W - 0.2, row + 0.17)
+            sheet.rect(NPC, sx + 0.115, row - 0.1, sx + RS_W - 0.115, row + 0.27)
+            sheet.rect(LI, sx, row, sx + RS_W, row + 0.17)
+            sheet.rect(LI, sx + 0.08, lo, sx + RS_W - 0.08, hi)
+        sheet.cuts(MCON, sx + 0.08, y0 + 0.11, sx + RS_W - 0.08, y0 + 2.035)
+        sheet.cuts(MCON, sx + 0.08, y0 + length - 2.035, sx + RS_W - 0.08,
+                   y0 + length - 0.11)
+    sheet.rect(MET1, x0 + 0.02, y0 + 0.05, x0 + span - 0.02, y0 + 2.095)
+    sheet.rect(MET1, x0 + 0.02, y0 + length - 2.095, x0 + span - 0.02,
+               y0 + length - 0.05)
+    return span
+
+
+# ---------------------------------------------------------------- shared pieces
+def draw_source_bar(sheet, sources, x0, span):
+    """Source strips and the top heads of Rs on one met2 bar."""
+    left = min(x0, sources[0][0])
+    right = max(x0 + span, sources[-1][1])
+    sheet.rect(MET2, left, SBAR[0], right, SBAR[1])
+    for s0, s1 in sources:
+        sheet.cuts(VIA1, s0 + 0.085, SBAR[1] - 1.1, s1 - 0.085, SBAR[1] - 0.085)
+    top = RS_Y0 + 2 * RS_HEAD + RS_L
+    sheet.cuts(VIA1, x0 + 0.1, top - 2.0, x0 + span - 0.1, top - 0.2)
+
+
+def draw_strap_drop(sheet, x0, x1):
+    """Rs bottom heads and the VSS lane onto the strap."""
+    sheet.rect(MET1, x0, RS_Y0 + 0.05, x1, RS_Y0 + 2.095)
+    sheet.rect(MET2, x0, RS_Y0 + 0.05, x1, STRAP[1])
+    sheet.cuts(VIA1, x0 + 0.1, RS_Y0 + 0.2, x1 - 0.1, STRAP[1] - 0.15)
+    sheet.cuts(VIA2, x0 + 0.1, RS_Y0 + 0.15, x1 - 0.1, STRAP[1] - 0.15)
+
+
+def draw_drain_tap(sheet, drains, y0, y1):
+    """Drain strips onto a met2 bar and up to met3."""
+    sheet.rect(MET2, drains[0][0], y0, drains[-1][1], y1)
+    for d0, d1 in drains:
+        sheet.cuts(VIA1, d0 + 0.085, y0 + 0.1, d1 - 0.085, y1 - 0.1)
+
+
+# ---------------------------------------------------------------- cells
+def unit_cell():
+    sheet = Sheet("core_unit")
+    sources, drains, lane = draw_fet(sheet, DIFF_X, UNIT_FINGERS,
+                                     SBAR[1] - 1.2, DBUS[1])
+    width = fet_width(UNIT_FINGERS)
+
+    # gate: lane from both bars up to the bottom heads of Rg
+    draw_rg(sheet, 0.6, STRIPES)
+    sheet.rect(MET1, lane[0], -0.42, lane[1], RG_Y0 + 1.0)
+    top = RG_Y0 + RG_HEAD + RG_L
+    span = STRIPES * RG_W + (STRIPES - 1) * RG_GAP
+    sheet.cuts(VIA1, 0.7, top + 0.2, 0.6 + span - 0.1, top + 1.85)
+
+    # drain up to the bus
+    draw_drain_tap(sheet, drains, *DBUS)
+    sheet.cuts(VIA2, drains[0][0] + 0.1, DBUS[0] + 0.2, drains[-1][1] - 0.1,
+               DBUS[0] + 2.0)
+
+    # source through Rs onto the strap
+    rs_span = draw_rs(sheet, 0.6, STRIPES)
+    draw_source_bar(sheet, sources, 0.6, rs_span)
+    vss = (DIFF_X + width + 0.5, DIFF_X + width + 1.1)
+    draw_vss_lane(sheet, *vss)
+    draw_strap_drop(sheet, 0.62, vss[1])
+    return sheet.cell, 0.6 + rs_span / 2
+
+
+def replica_cell():
+    """Replica at the centre of the row, centred on x = 0."""
+    sheet = Sheet("core_replica")
+    width = fet_width(REPLICA_FINGERS)
+    x0 = -width / 2
+    sources, drains, lane = draw_fet(sheet, x0, REPLICA_FINGERS,
+                                     SBAR[1] - 1.2, RDBAR[1])
+
+    # gate from VBIAS through one Rg stripe
+    rg_x = min(lane[0] - 0.13, -RG_W / 2)
+    draw_rg(sheet, rg_x, 1)
+    sheet.rect(MET1, lane[0], -0.42, lane[1], RG_Y0 + 1.0)
+    top = RG_Y0 + RG_HEAD + RG_L
+    sheet.rect(MET1, rg_x + 1.0, top, rg_x + 2.0, TOP)
+
+    # drain up to RDRAIN on met3, past the bus
+    draw_drain_tap(sheet, drains, *RDBAR)
+    mid = (drains[0][0] + drains[-1][1]) / 2
+    riser = (mid - 0.5, mid + 0.5)
+    sheet.rect(MET2, riser[0], RDBAR[0], riser[1], DBUS[1] + 1.4)
+    sheet.cuts(VIA2, riser[0] + 0.1, DBUS[1] + 0.65, riser[1] - 0.1, DBUS[1] + 1.35)
+    sheet.rect(MET3, riser[0], DBUS[1] + 0.6, riser[1], TOP)
+
+    # source through one Rs stripe
+    rs_x = x0 - 0.4
+    rs_span = draw_rs(sheet, rs_x, 1)
+    draw_source_bar(sheet, sources, rs_x, rs_span)
+    vss = (x0 + width + 0.5, x0 + width + 1.1)
+    draw_vss_lane(sheet, *vss)
+    draw_strap_drop(sheet, rs_x + 0.02, vss[1])
+
+    right = max(rg_x + RG_W + 0.2, vss[1])
+    pins = {"VBIAS": (MET1, rg_x + 1.5), "RDRAIN": (MET3, mid)}
+    return sheet.cell, right, pins
+
+
+def dummy_cell():
+    """Edge dummy with every terminal on VSS."""
+    sheet = Sheet("core_dummy")
+    width = fet_width(DUMMY_FINGERS)
+    draw_fet(sheet, DIFF_X, DUMMY_FINGERS, -0.06, FINGER_W + 0.06)
+    sheet.rect(MET1, DIFF_X - 0.75, -0.42, DIFF_X + width + 1.1, FINGER_W + 0.42)
+    draw_vss_lane(sheet, DIFF_X + width + 0.5, DIFF_X + width + 1.1)
+    sheet.rect(MET2, DIFF_X + width + 0.5, STRAP[0] + 0.5, DIFF_X + width + 1.1,
+               STRAP[1])
+    sheet.cuts(VIA1, DIFF_X + width + 0.585, STRAP[1] - 1.7, DIFF_X + width + 1.015,
+               STRAP[1] - 0.2)
+    sheet.cuts(VIA2, DIFF_X + width + 0.585, STRAP[1] - 1.7, DIFF_X + width + 1.015,
+               STRAP[1] - 0.2)
+    return sheet.cell, DIFF_X + width + 1.1
+
+
+# ---------------------------------------------------------------- strap
+def strap_drop(positions, width):
+    """Rise of the end cell above the centre, from the strap alone.
+
+    Each segment between neighbouring cells carries the current of every
+    cell outboard of it.
+    """
+    conductance = sum(1 / r for r in SHEET.values())
+    sheet_ohm = 1 / conductance
+    drop, inner = 0.0, 0.0
+    for k, x in enumerate(positions):
+        carried = (len(positions) - k) * CELL_CURRENT
+        drop += carried * sheet_ohm * (x - inner) / width
+        inner = x
+    return drop, sheet_ohm * positions[-1] / width
+
+
+def main():
+    library = gdstk.Library("pa_core", unit=1e-6, precision=1e-9)
+    top = Sheet("pa_core")
+    unit, rs_centre = unit_cell()
+    replica, rep_right, replica_pins = replica_cell()
+    dummy, dummy_right = dummy_cell()
+
+    # row: dummy, eight cells, replica, eight cells, dummy
+    start = rep_right + 0.8
+    mirror = dict(rotation=math.pi, x_reflection=True)
+    top.cell.add(gdstk.Reference(replica))
+    for k in range(CELLS_HALF):
+        x = start + k * COLUMN
+        top.cell.add(gdstk.Reference(unit, (x, 0)))
+        top.cell.add(gdstk.Reference(unit, (-x, 0), **mirror))
+    end = start + CELLS_HALF * COLUMN
+    top.cell.add(gdstk.Reference(dummy, (end, 0)))
+    top.cell.add(gdstk.Reference(dummy, (-end, 0), **mirror))
+    edge = end + dummy_right + 1.0
+
+    # substrate taps along the row, inside the thick-oxide marker
+    for y0, y1 in (TAP_TOP, TAP_BOT):
+        top.rect(TAP, -edge, y0, edge, y1)
+        top.rect(PSDM, -edge - 0.125, y0 - 0.125, edge + 0.125, y1 + 0.125)
+        top.rect(LI, -edge, y0 + 0.06, edge, y1 - 0.06)
+        top.cuts(LICON, -edge + 0.06, y0 + 0.06, edge - 0.06, y1 - 0.06)
+    top.rect(HVI, -edge - 0.185, TAP_BOT[0] - 0.185, edge + 0.185,
+             TAP_TOP[1] + 0.185)
+
+    # drain bus on met3 and met4
+    top.rect(MET3, -edge, DBUS[0], edge, DBUS[1])
+    top.rect(MET4, -edge, DBUS[0], edge, DBUS[1])
+    drain_mid = DIFF_X + fet_width(UNIT_FINGERS) / 2
+    for k in range(CELLS_HALF):
+        for sign in (1, -1):
+            x = sign * (start + k * COLUMN + drain_mid)
+            top.cuts(VIA3, x - 9.0, DBUS[1] - 3.0, x + 9.0, DBUS[1] - 0.2)
+
+    # gate bus on met2
+    top.rect(MET2, -edge, GBUS[0], edge, GBUS[1])
+
+    # VSS strap, met3 to met5, with vias at every column
+    top.rect(MET3, -edge, STRAP[0], edge, STRAP[1])
+    top.rect(MET4, -edge, STRAP[0], edge, STRAP[1])
+    top.rect(MET5, -edge, STRAP[0], edge, STRAP[1])
+    blocks = [0.0, end + 2.5, -end - 2.5]
+    blocks += [sign * (start + k * COLUMN + rs_centre)
+               for k in range(CELLS_HALF) for sign in (1, -1)]
+    for x in blocks:
+        top.cuts(VIA3, x - 2.5, STRAP[0] + 1.0, x + 2.5, STRAP[1] - 4.0)
+        top.cuts(VIA4, x - 2.5, STRAP[0] + 1.0, x + 2.5, STRAP[1] - 4.0)
+
+    # ports
+    top.label(MET3, "DRAIN", 0, (DBUS[0] + DBUS[1]) / 2)
+    top.label(MET2, "GATE", 0, (GBUS[0] + GBUS[1]) / 2)
+    top.label(MET5, "VSS", 0, (STRAP[0] + STRAP[1]) / 2)
+    for name, (layer, x) in replica_pins.items():
+        top.label(layer, name, x, TOP - 0.5)
+
+    library.add(top.cell, unit, replica, dummy)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(OUTPUT)
+
+    # strap drop, cells entering at the centre of their Rs
+    positions = [start + k * COLUMN + rs_centre for k in range(CELLS_HALF)]
+    width = STRAP[1] - STRAP[0]
+    drop, half = strap_drop(positions, width)
+    print(f"pa_core: {2 * edge:.1f} x {TOP - STRAP[0]:.1f} um, written to {OUTPUT}")
+    print(f"VSS strap: {width:.1f} um of met3+met4+met5, {half * 1e3:.0f} mohm a half, "
+          f"end cell {drop * 1e3:.2f} mV above the centre")
+
+
+if __name__ == "__main__":
+    main()

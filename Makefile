@@ -6,7 +6,7 @@ CONFIG  := signoff/pipadrive.toml
 BENCHES := sparam loop burst step drive idle iq_temp iq_mc
 CORNER  ?= tt
 
-.PHONY: all deps test signoff pending benches sizing $(BENCHES) clean
+.PHONY: all deps test layout picture signoff pending benches sizing $(BENCHES) clean
 
 all: test signoff
 
@@ -18,8 +18,17 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# whole sign-off, every corner
-signoff: deps
+# GDS of the drawn core, built before any sign-off run
+layout: deps
+	$(PYTHON) layout/pa_core.py
+
+# picture of the drawn core for the documents
+picture: layout
+	klayout -zz -r layout/picture.py
+
+# drawn core, then the whole sign-off at every corner
+signoff: deps layout
+	signoff run signoff/pipadrive_core.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -27,7 +36,7 @@ pending:
 	@cat signoff/pending
 
 # one bench at one corner while designing
-$(BENCHES): deps
+$(BENCHES): deps layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 benches: $(BENCHES)

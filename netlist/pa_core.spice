@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------
 * pa_core.spice  Ballasted array of sixteen unit cells and replica
 * ------------------------------------------------------------------
-* Thick-oxide diffusion is 0.29 um beyond the gate a side and shared
-* between fingers, so ad = as = 0.29 W. Fingers are 5 um wide.
+* Fingers are 5 um wide. Source and drain strips are 0.29 um wide and
+* shared between fingers, so ad, as, pd and ps are those of the drawn
+* strips as Magic extracts them (perimeter includes the gate edge).
 
 * ------------------------------------------------------------------
 * unit cell
@@ -18,7 +19,7 @@ xrg5   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
 
 * power device
 xm     DRAIN g   s    VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=125 nf=25
-+      ad=36.25 as=36.25 pd=144.5 ps=144.5                    $ 3 mA at 120 uA a finger, gm/ID 4.4
++      ad=18.85 as=18.85 pd=137.54 ps=137.54                  $ 3 mA at 120 uA a finger, gm/ID 4.4
 
 * source degeneration, five stripes of 40 ohm in parallel
 xrs1   s     VSS  sky130_fd_pr__res_generic_po  w=4 l=3.3     $ Rs 8 ohm, gm Rs about 0.11
@@ -58,13 +59,13 @@ xcell16  DRAIN GATE VSS  pa_core_unit
 * value with the cell's current density.
 xrgr   VBIAS   rg   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13   $ 250 ohm, 5 x Rg
 xmr    RDRAIN  rg   rs   VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=25 nf=5
-+      ad=7.25 as=7.25 pd=32.9 ps=32.9                             $ 0.6 mA
++      ad=4.35 as=4.35 pd=31.74 ps=31.74                           $ 0.6 mA
 xrsr   rs      VSS  sky130_fd_pr__res_generic_po  w=4 l=3.3       $ 40 ohm, 5 x Rs
 
 * edge dummies
 xdum1  VSS VSS VSS VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=10 nf=2
-+      ad=2.9 as=2.9 pd=11.16 ps=21.16
++      ad=1.45 as=2.9 pd=10.58 ps=21.16
 xdum2  VSS VSS VSS VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=10 nf=2
-+      ad=2.9 as=2.9 pd=11.16 ps=21.16
++      ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 .ends pa_core

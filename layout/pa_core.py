@@ -59,7 +59,7 @@ RG_W, RG_L = 5.73, 3.13   # res_high_po stripe
 RG_HEAD    = 2.08
 RG_GAP     = 0.48
 RS_W, RS_L = 4.0, 3.3     # res_generic_po stripe
-RS_HEAD    = 2.15
+RS_HEAD    = 0.8
 RS_GAP     = 0.21
 STRIPES    = 5
 
@@ -67,14 +67,15 @@ STRIPES    = 5
 # Heights in um from the bottom of the diffusion.
 TAP_TOP   = (5.82, 6.11)
 TAP_BOT   = (-1.11, -0.82)
-SBAR      = (-5.3, -1.4)
-RS_Y0     = -10.8
+RS_TOP    = -3.2
+RS_Y0     = RS_TOP - 2 * RS_HEAD - RS_L
+SBAR      = (RS_TOP - RS_HEAD - 0.1, -1.4)
 RDBAR     = (6.35, 6.85)
 DBUS      = (7.0, 19.0)
 RG_Y0     = 20.0
 GBUS      = (RG_Y0 + RG_HEAD + RG_L, 33.0)
 TOP       = 35.0
-STRAP     = (-38.75, -8.75)
+STRAP     = (RS_Y0 + RS_HEAD - 30.1, RS_Y0 + RS_HEAD - 0.1)
 
 COLUMN    = 32.0      # unit cell pitch along the row
 DIFF_X    = 1.5       # diffusion inside its column
@@ -218,19 +219,19 @@ def draw_rs(sheet, x0, stripes):
         sx = x0 + k * (RS_W + RS_GAP)
         sheet.rect(POLY, sx, y0, sx + RS_W, y0 + length)
         sheet.rect(POLYRES, sx, y0 + RS_HEAD, sx + RS_W, y0 + RS_HEAD + RS_L)
-        for row, lo, hi in ((y0 + 0.08, y0 + 0.25, y0 + RS_HEAD - 0.085),
-                            (y0 + length - 0.25, y0 + length - RS_HEAD + 0.085,
-                             y0 + length - 0.25)):
-            sheet.cuts(LICON, sx + 0.2, row, sx + RS_W - 0.2, row + 0.17)
-            sheet.rect(NPC, sx + 0.115, row - 0.1, sx + RS_W - 0.115, row + 0.27)
-            sheet.rect(LI, sx, row, sx + RS_W, row + 0.17)
-            sheet.rect(LI, sx + 0.08, lo, sx + RS_W - 0.08, hi)
-        sheet.cuts(MCON, sx + 0.08, y0 + 0.11, sx + RS_W - 0.08, y0 + 2.035)
-        sheet.cuts(MCON, sx + 0.08, y0 + length - 2.035, sx + RS_W - 0.08,
-                   y0 + length - 0.11)
-    sheet.rect(MET1, x0 + 0.02, y0 + 0.05, x0 + span - 0.02, y0 + 2.095)
-    sheet.rect(MET1, x0 + 0.02, y0 + length - 2.095, x0 + span - 0.02,
-               y0 + length - 0.05)
+
+        # Heads are short and contacted up to 0.2 um from the body, since
+        # every square of head poly adds 48 ohm to a 40 ohm stripe.
+        for lo, hi, metal in ((y0, y0 + RS_HEAD - 0.12, y0 + 0.05),
+                              (y0 + length - RS_HEAD + 0.12, y0 + length,
+                               y0 + length - RS_HEAD + 0.05)):
+            sheet.cuts(LICON, sx + 0.2, lo + 0.08, sx + RS_W - 0.2, hi - 0.08)
+            sheet.rect(NPC, sx + 0.1, lo - 0.02, sx + RS_W - 0.1, hi + 0.02)
+            sheet.rect(LI, sx, lo, sx + RS_W, hi)
+            sheet.cuts(MCON, sx + 0.08, max(lo, metal + 0.03), sx + RS_W - 0.08,
+                       min(hi, metal + RS_HEAD - 0.13))
+    for metal in (y0 + 0.05, y0 + length - RS_HEAD + 0.05):
+        sheet.rect(MET1, x0 + 0.02, metal, x0 + span - 0.02, metal + RS_HEAD - 0.1)
     return span
 
 
@@ -242,15 +243,15 @@ def draw_source_bar(sheet, sources, x0, span):
     sheet.rect(MET2, left, SBAR[0], right, SBAR[1])
     for s0, s1 in sources:
         sheet.cuts(VIA1, s0 + 0.085, SBAR[1] - 1.1, s1 - 0.085, SBAR[1] - 0.085)
-    top = RS_Y0 + 2 * RS_HEAD + RS_L
-    sheet.cuts(VIA1, x0 + 0.1, top - 2.0, x0 + span - 0.1, top - 0.2)
+    sheet.cuts(VIA1, x0 + 0.1, RS_TOP - RS_HEAD + 0.15, x0 + span - 0.1,
+               RS_TOP - 0.15)
 
 
 def draw_strap_drop(sheet, x0, x1):
     """Rs bottom heads and the VSS lane onto the strap."""
-    sheet.rect(MET1, x0, RS_Y0 + 0.05, x1, RS_Y0 + 2.095)
+    sheet.rect(MET1, x0, RS_Y0 + 0.05, x1, RS_Y0 + RS_HEAD - 0.05)
     sheet.rect(MET2, x0, RS_Y0 + 0.05, x1, STRAP[1])
-    sheet.cuts(VIA1, x0 + 0.1, RS_Y0 + 0.2, x1 - 0.1, STRAP[1] - 0.15)
+    sheet.cuts(VIA1, x0 + 0.1, RS_Y0 + 0.15, x1 - 0.1, STRAP[1] - 0.15)
     sheet.cuts(VIA2, x0 + 0.1, RS_Y0 + 0.15, x1 - 0.1, STRAP[1] - 0.15)
 
 

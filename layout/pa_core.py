@@ -71,10 +71,10 @@ RS_TOP    = -3.2
 RS_Y0     = RS_TOP - 2 * RS_HEAD - RS_L
 SBAR      = (RS_TOP - RS_HEAD - 0.1, -1.4)
 RDBAR     = (6.35, 6.85)
-DBUS      = (7.0, 19.0)
-RG_Y0     = 20.0
-GBUS      = (RG_Y0 + RG_HEAD + RG_L, 33.0)
-TOP       = 35.0
+DBUS      = (7.0, 13.0)
+RG_Y0     = DBUS[1] + 7.0      # Rg kept clear of the drain bus
+GBUS      = (RG_Y0 + RG_HEAD + RG_L, RG_Y0 + 13.0)
+TOP       = RG_Y0 + 15.0
 STRAP     = (RS_Y0 + RS_HEAD - 30.1, RS_Y0 + RS_HEAD - 0.1)
 
 COLUMN    = 32.0      # unit cell pitch along the row
@@ -389,13 +389,13 @@ def main():
              TAP_TOP[1] + 0.185)
 
     # drain bus on met3 and met4
-    top.rect(MET3, -edge, DBUS[0], edge, DBUS[1])
-    top.rect(MET4, -edge, DBUS[0], edge, DBUS[1])
+    for layer in (MET3, MET4):
+        top.rect(layer, -edge, DBUS[0], edge, DBUS[1])
     drain_mid = DIFF_X + fet_width(UNIT_FINGERS) / 2
     for k in range(CELLS_HALF):
         for sign in (1, -1):
             x = sign * (start + k * COLUMN + drain_mid)
-            top.cuts(VIA3, x - 9.0, DBUS[1] - 3.0, x + 9.0, DBUS[1] - 0.2)
+            top.cuts(VIA3, x - 9.0, DBUS[0] + 0.2, x + 9.0, DBUS[1] - 0.2)
 
     # gate bus on met2
     top.rect(MET2, -edge, GBUS[0], edge, GBUS[1])

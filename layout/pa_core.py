@@ -11,32 +11,32 @@ OUTPUT = pathlib.Path("build/gds/pa_core.gds")
 GRID = 0.005
 
 # ---------------------------------------------------------------- layers
-DIFF   = (65, 20)
-TAP    = (65, 44)
-POLY   = (66, 20)
-POLYRES = (66, 13)
-LICON  = (66, 44)
-LI     = (67, 20)
-MCON   = (67, 44)
-MET1   = (68, 20)
-VIA1   = (68, 44)
-MET2   = (69, 20)
-VIA2   = (69, 44)
-MET3   = (70, 20)
-VIA3   = (70, 44)
-MET4   = (71, 20)
-VIA4   = (71, 44)
-MET5   = (72, 20)
-HVI    = (75, 20)
-RPM    = (86, 20)
-NSDM   = (93, 44)
-PSDM   = (94, 20)
-NPC    = (95, 20)
-HVNTM  = (125, 20)
-LABEL  = {MET1: 5, MET2: 5, MET3: 5, MET4: 5, MET5: 5}
+DIFF            = (65, 20)
+TAP             = (65, 44)
+POLY            = (66, 20)
+POLYRES         = (66, 13)
+LICON           = (66, 44)
+LI              = (67, 20)
+MCON            = (67, 44)
+MET1            = (68, 20)
+VIA1            = (68, 44)
+MET2            = (69, 20)
+VIA2            = (69, 44)
+MET3            = (70, 20)
+VIA3            = (70, 44)
+MET4            = (71, 20)
+VIA4            = (71, 44)
+MET5            = (72, 20)
+HVI             = (75, 20)
+RPM             = (86, 20)
+NSDM            = (93, 44)
+PSDM            = (94, 20)
+NPC             = (95, 20)
+HVNTM           = (125, 20)
+LABEL           = {MET1: 5, MET2: 5, MET3: 5, MET4: 5, MET5: 5}
 
 # ---------------------------------------------------------------- cuts
-# size, spacing, enclosure by the lower and upper layer
+# size and spacing
 CUTS = {
     LICON: (0.17, 0.17),
     MCON:  (0.17, 0.19),
@@ -47,40 +47,40 @@ CUTS = {
 }
 
 # ---------------------------------------------------------------- devices
-FINGER_W   = 5.0      # nfet_g5v0d10v5 finger width
-GATE_L     = 0.5
-SD_W       = 0.29     # contacted source or drain strip
-PITCH      = GATE_L + SD_W
+FINGER_W        = 5.0      # nfet_g5v0d10v5 finger width
+GATE_L          = 0.5
+SD_W            = 0.29     # contacted source or drain strip
+PITCH           = GATE_L + SD_W
 UNIT_FINGERS    = 25
 REPLICA_FINGERS = 5
 DUMMY_FINGERS   = 2
 
-RG_W, RG_L = 5.73, 3.13   # res_high_po stripe
-RG_HEAD    = 2.08
-RG_GAP     = 0.48
-RS_W, RS_L = 4.0, 3.3     # res_generic_po stripe
-RS_HEAD    = 0.8
-RS_GAP     = 0.21
-STRIPES    = 5
+RG_W, RG_L      = 5.73, 3.13   # res_high_po stripe
+RG_HEAD         = 2.08
+RG_GAP          = 0.48
+RS_W, RS_L      = 4.0, 3.3     # res_generic_po stripe
+RS_HEAD         = 0.8
+RS_GAP          = 0.21
+STRIPES         = 5
 
 # ---------------------------------------------------------------- floorplan
 # Heights in um from the bottom of the diffusion.
-TAP_TOP   = (5.82, 6.11)
-TAP_BOT   = (-1.11, -0.82)
-RS_TOP    = -3.2
-RS_Y0     = RS_TOP - 2 * RS_HEAD - RS_L
-SBAR      = (RS_TOP - RS_HEAD - 0.1, -1.4)
-RDBAR     = (6.35, 6.85)
-DBUS      = (7.0, 13.0)
-RG_Y0     = DBUS[1] + 7.0      # Rg kept clear of the drain bus
-GBUS      = (RG_Y0 + RG_HEAD + RG_L, RG_Y0 + 13.0)
-TOP       = RG_Y0 + 15.0
-STRAP     = (RS_Y0 + RS_HEAD - 30.1, RS_Y0 + RS_HEAD - 0.1)
+TAP_TOP         = (5.82, 6.11)
+TAP_BOT         = (-1.11, -0.82)
+RS_TOP          = -3.2
+RS_BOTTOM       = RS_TOP - 2 * RS_HEAD - RS_L
+SOURCE_BAR      = (RS_TOP - RS_HEAD - 0.1, -1.4)
+RDRAIN_BAR      = (6.35, 6.85)
+DRAIN_BUS       = (7.0, 13.0)
+RG_BOTTOM       = DRAIN_BUS[1] + 7.0      # Rg kept clear of the drain bus
+GATE_BUS        = (RG_BOTTOM + RG_HEAD + RG_L, RG_BOTTOM + 13.0)
+TOP             = RG_BOTTOM + 15.0
+STRAP           = (RS_BOTTOM + RS_HEAD - 30.1, RS_BOTTOM + RS_HEAD - 0.1)
 
-COLUMN    = 32.0      # unit cell pitch along the row
-DIFF_X    = 1.5       # diffusion inside its column
-CELLS_HALF = 8
-CELL_CURRENT = 3e-3
+COLUMN          = 32.0      # unit cell pitch along the row
+DIFF_X          = 1.5       # diffusion inside its column
+CELLS_HALF      = 8
+CELL_CURRENT    = 3e-3
 
 # Sheet resistance in ohm/sq, extract style ngspice of
 # $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (resist, mohm/sq)
@@ -182,8 +182,8 @@ def draw_vss_lane(sheet, x0, x1):
 
 # ---------------------------------------------------------------- resistors
 def draw_rg(sheet, x0, stripes):
-    """res_high_po stripes side by side; returns the head spans in x."""
-    y0 = RG_Y0
+    """res_high_po stripes side by side; returns their span."""
+    y0 = RG_BOTTOM
     length = 2 * RG_HEAD + RG_L
     span = stripes * RG_W + (stripes - 1) * RG_GAP
     sheet.rect(RPM, x0 - 0.2, y0 - 0.2, x0 + span + 0.2, y0 + length + 0.2)
@@ -211,8 +211,8 @@ def draw_rg(sheet, x0, stripes):
 
 
 def draw_rs(sheet, x0, stripes):
-    """res_generic_po stripes side by side."""
-    y0 = RS_Y0
+    """res_generic_po stripes side by side; returns their span."""
+    y0 = RS_BOTTOM
     length = 2 * RS_HEAD + RS_L
     span = stripes * RS_W + (stripes - 1) * RS_GAP
     for k in range(stripes):
@@ -240,19 +240,19 @@ def draw_source_bar(sheet, sources, x0, span):
     """Source strips and the top heads of Rs on one met2 bar."""
     left = min(x0, sources[0][0])
     right = max(x0 + span, sources[-1][1])
-    sheet.rect(MET2, left, SBAR[0], right, SBAR[1])
+    sheet.rect(MET2, left, SOURCE_BAR[0], right, SOURCE_BAR[1])
     for s0, s1 in sources:
-        sheet.cuts(VIA1, s0 + 0.085, SBAR[1] - 1.1, s1 - 0.085, SBAR[1] - 0.085)
+        sheet.cuts(VIA1, s0 + 0.085, SOURCE_BAR[1] - 1.1, s1 - 0.085, SOURCE_BAR[1] - 0.085)
     sheet.cuts(VIA1, x0 + 0.1, RS_TOP - RS_HEAD + 0.15, x0 + span - 0.1,
                RS_TOP - 0.15)
 
 
 def draw_strap_drop(sheet, x0, x1):
     """Rs bottom heads and the VSS lane onto the strap."""
-    sheet.rect(MET1, x0, RS_Y0 + 0.05, x1, RS_Y0 + RS_HEAD - 0.05)
-    sheet.rect(MET2, x0, RS_Y0 + 0.05, x1, STRAP[1])
-    sheet.cuts(VIA1, x0 + 0.1, RS_Y0 + 0.15, x1 - 0.1, STRAP[1] - 0.15)
-    sheet.cuts(VIA2, x0 + 0.1, RS_Y0 + 0.15, x1 - 0.1, STRAP[1] - 0.15)
+    sheet.rect(MET1, x0, RS_BOTTOM + 0.05, x1, RS_BOTTOM + RS_HEAD - 0.05)
+    sheet.rect(MET2, x0, RS_BOTTOM + 0.05, x1, STRAP[1])
+    sheet.cuts(VIA1, x0 + 0.1, RS_BOTTOM + 0.15, x1 - 0.1, STRAP[1] - 0.15)
+    sheet.cuts(VIA2, x0 + 0.1, RS_BOTTOM + 0.15, x1 - 0.1, STRAP[1] - 0.15)
 
 
 def draw_drain_tap(sheet, drains, y0, y1):
@@ -266,20 +266,20 @@ def draw_drain_tap(sheet, drains, y0, y1):
 def unit_cell():
     sheet = Sheet("core_unit")
     sources, drains, lane = draw_fet(sheet, DIFF_X, UNIT_FINGERS,
-                                     SBAR[1] - 1.2, DBUS[1])
+                                     SOURCE_BAR[1] - 1.2, DRAIN_BUS[1])
     width = fet_width(UNIT_FINGERS)
 
     # gate: lane from both bars up to the bottom heads of Rg
     draw_rg(sheet, 0.6, STRIPES)
-    sheet.rect(MET1, lane[0], -0.42, lane[1], RG_Y0 + 1.0)
-    top = RG_Y0 + RG_HEAD + RG_L
+    sheet.rect(MET1, lane[0], -0.42, lane[1], RG_BOTTOM + 1.0)
+    top = RG_BOTTOM + RG_HEAD + RG_L
     span = STRIPES * RG_W + (STRIPES - 1) * RG_GAP
     sheet.cuts(VIA1, 0.7, top + 0.2, 0.6 + span - 0.1, top + 1.85)
 
     # drain up to the bus
-    draw_drain_tap(sheet, drains, *DBUS)
-    sheet.cuts(VIA2, drains[0][0] + 0.1, DBUS[0] + 0.2, drains[-1][1] - 0.1,
-               DBUS[0] + 2.0)
+    draw_drain_tap(sheet, drains, *DRAIN_BUS)
+    sheet.cuts(VIA2, drains[0][0] + 0.1, DRAIN_BUS[0] + 0.2, drains[-1][1] - 0.1,
+               DRAIN_BUS[0] + 2.0)
 
     # source through Rs onto the strap
     rs_span = draw_rs(sheet, 0.6, STRIPES)
@@ -296,22 +296,22 @@ def replica_cell():
     width = fet_width(REPLICA_FINGERS)
     x0 = -width / 2
     sources, drains, lane = draw_fet(sheet, x0, REPLICA_FINGERS,
-                                     SBAR[1] - 1.2, RDBAR[1])
+                                     SOURCE_BAR[1] - 1.2, RDRAIN_BAR[1])
 
     # gate from VBIAS through one Rg stripe
     rg_x = min(lane[0] - 0.13, -RG_W / 2)
     draw_rg(sheet, rg_x, 1)
-    sheet.rect(MET1, lane[0], -0.42, lane[1], RG_Y0 + 1.0)
-    top = RG_Y0 + RG_HEAD + RG_L
+    sheet.rect(MET1, lane[0], -0.42, lane[1], RG_BOTTOM + 1.0)
+    top = RG_BOTTOM + RG_HEAD + RG_L
     sheet.rect(MET1, rg_x + 1.0, top, rg_x + 2.0, TOP)
 
     # drain up to RDRAIN on met3, past the bus
-    draw_drain_tap(sheet, drains, *RDBAR)
+    draw_drain_tap(sheet, drains, *RDRAIN_BAR)
     mid = (drains[0][0] + drains[-1][1]) / 2
     riser = (mid - 0.5, mid + 0.5)
-    sheet.rect(MET2, riser[0], RDBAR[0], riser[1], DBUS[1] + 1.4)
-    sheet.cuts(VIA2, riser[0] + 0.1, DBUS[1] + 0.65, riser[1] - 0.1, DBUS[1] + 1.35)
-    sheet.rect(MET3, riser[0], DBUS[1] + 0.6, riser[1], TOP)
+    sheet.rect(MET2, riser[0], RDRAIN_BAR[0], riser[1], DRAIN_BUS[1] + 1.4)
+    sheet.cuts(VIA2, riser[0] + 0.1, DRAIN_BUS[1] + 0.65, riser[1] - 0.1, DRAIN_BUS[1] + 1.35)
+    sheet.rect(MET3, riser[0], DRAIN_BUS[1] + 0.6, riser[1], TOP)
 
     # source through one Rs stripe
     rs_x = x0 - 0.4
@@ -363,11 +363,11 @@ def main():
     library = gdstk.Library("pa_core", unit=1e-6, precision=1e-9)
     top = Sheet("pa_core")
     unit, rs_centre = unit_cell()
-    replica, rep_right, replica_pins = replica_cell()
+    replica, replica_right, replica_pins = replica_cell()
     dummy, dummy_right = dummy_cell()
 
     # row: dummy, eight cells, replica, eight cells, dummy
-    start = rep_right + 0.8
+    start = replica_right + 0.8
     mirror = dict(rotation=math.pi, x_reflection=True)
     top.cell.add(gdstk.Reference(replica))
     for k in range(CELLS_HALF):
@@ -390,15 +390,15 @@ def main():
 
     # drain bus on met3 and met4
     for layer in (MET3, MET4):
-        top.rect(layer, -edge, DBUS[0], edge, DBUS[1])
+        top.rect(layer, -edge, DRAIN_BUS[0], edge, DRAIN_BUS[1])
     drain_mid = DIFF_X + fet_width(UNIT_FINGERS) / 2
     for k in range(CELLS_HALF):
         for sign in (1, -1):
             x = sign * (start + k * COLUMN + drain_mid)
-            top.cuts(VIA3, x - 9.0, DBUS[0] + 0.2, x + 9.0, DBUS[1] - 0.2)
+            top.cuts(VIA3, x - 9.0, DRAIN_BUS[0] + 0.2, x + 9.0, DRAIN_BUS[1] - 0.2)
 
     # gate bus on met2
-    top.rect(MET2, -edge, GBUS[0], edge, GBUS[1])
+    top.rect(MET2, -edge, GATE_BUS[0], edge, GATE_BUS[1])
 
     # VSS strap, met3 to met5, with vias at every column
     top.rect(MET3, -edge, STRAP[0], edge, STRAP[1])
@@ -412,8 +412,8 @@ def main():
         top.cuts(VIA4, x - 2.5, STRAP[0] + 1.0, x + 2.5, STRAP[1] - 4.0)
 
     # ports
-    top.label(MET3, "DRAIN", 0, (DBUS[0] + DBUS[1]) / 2)
-    top.label(MET2, "GATE", 0, (GBUS[0] + GBUS[1]) / 2)
+    top.label(MET3, "DRAIN", 0, (DRAIN_BUS[0] + DRAIN_BUS[1]) / 2)
+    top.label(MET2, "GATE", 0, (GATE_BUS[0] + GATE_BUS[1]) / 2)
     top.label(MET5, "VSS", 0, (STRAP[0] + STRAP[1]) / 2)
     for name, (layer, x) in replica_pins.items():
         top.label(layer, name, x, TOP - 0.5)

@@ -6,7 +6,7 @@ CONFIG  := signoff/pipadrive.toml
 BENCHES := sparam sparam_q100 loop burst step drive idle iq_temp iq_mc supply
 CORNER  ?= tt
 
-.PHONY: all deps test signoff pending benches sizing crossings iq_mc_100 $(BENCHES) clean
+.PHONY: all deps test layout picture signoff pending benches sizing crossings iq_mc_100 $(BENCHES) clean
 
 all: test signoff
 
@@ -18,8 +18,17 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# whole sign-off, every corner
-signoff: deps
+# GDS of the drawn core, built before any sign-off run
+layout: deps
+	$(PYTHON) layout/pa_core.py
+
+# picture of the drawn core for the documents
+picture: layout
+	klayout -zz -r layout/picture.py
+
+# drawn core, then the whole sign-off at every corner
+signoff: deps layout
+	signoff run signoff/pipadrive_core.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -27,17 +36,17 @@ pending:
 	@cat signoff/pending
 
 # one bench at one corner while designing
-$(BENCHES): deps
+$(BENCHES): deps layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 benches: $(BENCHES)
 
 # mismatch with 100 fixed seeds, outside CI
-iq_mc_100: deps
+iq_mc_100: deps layout
 	signoff sim $(CONFIG) iq_mc --corner tt --samples 100
 
 # shortest benches at the crossings of the ranges, into doc/crossings.md
-crossings: deps
+crossings: deps layout
 	$(PYTHON) benches/crossings.py
 
 # gm/ID tables at tt

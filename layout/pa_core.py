@@ -418,6 +418,14 @@ def main():
     for name, (layer, x) in replica_pins.items():
         top.label(layer, name, x, TOP - 0.5)
 
+    # cell source nodes, named as in the schematic
+    # Magic's devices are renumbered and the sixteen cells are alike to
+    # netgen, so only these labels let a bench find one cell's source.
+    for k in range(CELLS_HALF):
+        for sign, index in ((-1, CELLS_HALF - k), (1, CELLS_HALF + 1 + k)):
+            x = sign * (start + k * COLUMN + rs_centre)
+            top.label(MET2, f"xcell{index}/s", x, (SOURCE_BAR[0] + SOURCE_BAR[1]) / 2)
+
     library.add(top.cell, unit, replica, dummy)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUTPUT)

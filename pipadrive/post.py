@@ -246,7 +246,9 @@ def iq_mc(folder, cells=16):
     # from the voltages. Rs mismatch adds to the figure.
     drops = []
     for index in range(1, cells + 1):
-        source = signal(plot, f"v(xdut.xcore.xcell{index}.s)")
+        extracted = f"v(xdut.xcore.xcell{index}_s)"
+        name = extracted if extracted in plot.vectors else f"v(xdut.xcore.xcell{index}.s)"
+        source = signal(plot, name)
         drops.append(measure.final_value(time, source, time[-1], band=10e-6))
     drops = np.array(drops)
     if np.any(drops <= 0):

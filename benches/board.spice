@@ -21,12 +21,12 @@
 .param f_q = 900meg
 
 * shunt C, 50 ohm side
-cin_shunt   P     n_cs   5.00p     $ sets the 50 ohm real part
-rin_shunt   n_cs  0      0.707     $ Q 50
+cin_shunt   P     n_cs   5.25p     $ sets the 50 ohm real part
+rin_shunt   n_cs  0      0.674     $ Q 50
 
 * series L to RFIN
-lin_series  P     n_ls   10.75n    $ cancels Cin and the gate bus, plus the transform
-rin_series  n_ls  RFIN   {6.2832 * f_q * 10.75n / q}
+lin_series  P     n_ls   10.25n    $ cancels Cin and the gate bus, plus the transform
+rin_series  n_ls  RFIN   {6.2832 * f_q * 10.25n / q}
 
 .ends board_input
 
@@ -43,8 +43,8 @@ rin_series  n_ls  RFIN   {6.2832 * f_q * 10.75n / q}
 .param f_q = 900meg
 
 * choke, VDD to DRAIN
-lchoke      VDD    n_lc   7.00n    $ resonates the drain node, 97 mV DC drop at 49 mA
-rchoke      n_lc   DRAIN  {6.2832 * f_q * 7.00n / q}
+lchoke      VDD    n_lc   6.50n    $ resonates the drain node, 97 mV DC drop at 49 mA
+rchoke      n_lc   DRAIN  {6.2832 * f_q * 6.50n / q}
 
 * series C to the load
 cout_series DRAIN  n_co   470p     $ DC block, 0.4 ohm at 900 MHz

@@ -29,7 +29,7 @@ xcore   drain   gate    vbias_core  rdrain  0                                 pa
 xfb     drain   gate    0                                                     pa_feedback
 xbias   vdd     vref    vrd     vamp    vfol    iref    rdrain  a   vbias   gate    0   pa_bias
 xen     vdd     0       en      iref    a       vbias   vref    vrd     vamp    vfol  pa_enable
-xrin    rfin    rin     sky130_fd_pr__res_generic_po  w=30     l=5.3
+xrin    rfin    rin     sky130_fd_pr__res_generic_po  w=30     l=4.83
 xcin    rin     gate    sky130_fd_pr__cap_mim_m3_1  w=80     l=80
 
 * ------------------------------------------------------------ board

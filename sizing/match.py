@@ -40,9 +40,9 @@ CELLS = ['pa_core', 'pa_bias', 'pa_feedback', 'pa_enable', 'pipadrive']
 # the Q given to each evaluation.
 
 BOARD = {
-    'c_in_shunt':   5.00e-12,
-    'l_in_series':  10.75e-9,
-    'l_choke':      7.00e-9,
+    'c_in_shunt':   5.25e-12,
+    'l_in_series':  10.25e-9,
+    'l_choke':      6.50e-9,
     'c_out_series': 470e-12,
 }
 

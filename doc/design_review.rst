@@ -8,7 +8,9 @@ The plan was read against the specification before any circuit was drawn, by
 readers who had no part in it. Each finding below is a failing case worked by
 hand from the kit's model cards. The fix is in the design, and the last column
 names the bench or run that shows it. A later reading of the plan added D1 and
-D2, and the first simulations of the whole amplifier added D3.
+D2, and the first simulations of the whole amplifier added D3. The first cut
+was then reviewed by runs on copies of it and by a reader of the revised
+plan (V1 to V9), and the drawn core added D4.
 
 2. Findings
 -----------
@@ -73,7 +75,7 @@ The table lists each finding with its severity, the fix and the run that covers 
      - With compensation left out the crossover moves ten times higher, and a narrow sweep or wrapped phase voids or passes the run.
      - moderate
      - Loop sweep 100 kHz to 3 GHz, crossover on abs(T), unwrapped phase, no crossover is an error.
-     - loop (pm_deg); the planted compensation fault, not built yet
+     - loop (pm_deg); the planted compensation fault (pm_deg -72 at tt)
    * - R11
      - An Iq error term from the unit cells alone is about 0.1%, where the replica, its Rs, the ratio and the offset give 1.5 to 3%.
      - moderate
@@ -83,11 +85,11 @@ The table lists each finding with its severity, the fix and the run that covers 
      - C-only extraction hides the VSS strap drop, which leaves the end cells about 35% low on a 5 um met1 strap.
      - moderate
      - Strap on met3 or above, about 0.5 ohm a half, end-cell offset under 2 mV, computed by the layout script.
-     - the layout, not drawn yet
+     - make layout (1.32 mV at the end cell); see V7
    * - D1
      - The fingers' own poly resistance is in no netlist (the models have rgatemod = 0 and extraction is C-only). At 23 um fingers it adds about 94 ohm a cell, w Rg Ceff reaches 0.7 and ss_hot loses about 2 dB of S21.
      - serious
-     - Fingers about 5 um wide, contacted at both ends, and their distributed resistance added to each unit cell as an estimated parasitic counted in the Rg budget.
+     - Fingers about 5 um wide, contacted at both ends, and their distributed resistance (1.6 ohm a cell) counted in the Rg budget. The drawn core's netlist leaves it out (V6).
      - sparam (s21_db) at every corner; make sizing prints w (Rg + Rfinger) Ceff of 0.27 at Av 11
    * - D2
      - The output budget omits the power that Rf takes from the drain (7 to 11 mW), which uses up the 1 dB P1dB margin at ss_hot.
@@ -99,3 +101,53 @@ The table lists each finding with its severity, the fix and the run that covers 
      - moderate
      - None yet. The specification sets the board inductors at Q 20, and the match is set again on the extracted core.
      - sparam (k_min) at every corner with the Q-20 board
+   * - V1
+     - K above 1 only through the board's loss. With lossless board parts mu falls to 0.67 at 977 MHz (ss_cold), and the die alone has K of 0.89 to 0.95 at 900 MHz.
+     - serious
+     - In-band loss on the die, a res_generic_po resistor in series at RFIN (now 7.75 ohm), with Rf raised from 297 to 550 ohm and Cf cut to 8 pF to recover the gain. The planned step-up output match returned no S21 (failure 22) and is not built.
+     - own rows rollett_k_q100 and delta_q100 (sparam_q100 bench, Q-100 inductors) at every corner; the locked sparam rows with the Q-20 board
+   * - V2
+     - Range crossings not run. Fast transistors with high passives at 3.6 V and -40 C gave S11 of -9.63 dB, and slow transistors with low passives at 3.0 V and 85 C gave S21 of 12.30 dB.
+     - serious
+     - The crossings are run by make crossings and recorded in doc/crossings.md. Fast and hot at 3.0 V is held as two own rows. Passives against transistors cannot be a row, so the recorded run lists them.
+     - own rows s21_fast_hot_low_supply and bias_loop_pm_fast_hot_low_supply; make crossings
+   * - V3
+     - A 0.6 V supply step in 5 ns at tt moves VBIAS by about 0.5 V and dips the output 10 dB for about 20 ns, through the Miller capacitor and the IREF pin's lag.
+     - moderate
+     - Cascode compensation to a VSS-referred common-gate node, and the IREF pin isolated from the string by a native common-gate device (failures 18 to 21).
+     - supply bench, figures with no limit at every corner; loop (pm_deg) at every corner
+   * - V4
+     - Thirty mismatch samples read low against a hundred.
+     - moderate
+     - CI stays at 30 samples, and make iq_mc_100 runs 100. Both are quoted in the README with their runs.
+     - iq_mc in CI; make iq_mc_100
+   * - V5
+     - The missed PAE stretch figure was not in the pending list.
+     - moderate
+     - Listed in signoff/pending with its best figure.
+     - signoff/pending
+   * - V6
+     - The drawn core's schematic must hold kit devices only, so the finger-poly estimate and wire loads leave it, and device probes break on the extracted netlist.
+     - moderate
+     - The finger poly (1.6 ohm a cell) is left out, which reads 0.02 dB more S21 and 0.002 less K on the schematic at tt. Wire loads come from the extraction. Cell source nodes are labelled in the layout, and iq_mc reads the drop across each cell's degeneration, which adds that resistor's mismatch to cell_dev_pct.
+     - sparam on the schematic with and without the estimate; iq_mc
+   * - V7
+     - A VSS strap of 0.5 ohm a half leaves the end cell 6.75 mV above the centre, and C-only extraction cannot show it.
+     - moderate
+     - A 30 um strap of met3, met4 and met5 (103 mohm a half). The layout script prints 1.32 mV at the end cell.
+     - make layout; one RC extraction outside CI gave 1.245 mV and cell currents within 0.56%
+   * - V8
+     - The extracted core has one device a finger, so each transient costs several times more.
+     - moderate
+     - One extracted drive run was timed (6 min 20 s at tt with 14 levels), and the drive levels below the drive level were dropped.
+     - CI wall time, in the README
+   * - V9
+     - The reference string of 3 units may not fail the model's P1dB row.
+     - serious
+     - The circuit fault that a model row must catch is chosen by trials when the model is built.
+     - signoff/pending (fault_reference_string)
+   * - D4
+     - The extracted core loses 0.8 dB of S21 against the schematic, mostly through 117 fF of drain-to-gate wiring coupling, and missed S21 at ss_hot (11.96 dB) and S11 at ss_cold (-9.58 dB).
+     - serious
+     - The input resistor was cut to 7.75 ohm and the board match set once on the extracted core (failure 28).
+     - sparam and sparam_q100 at every corner on the extracted core

@@ -18,12 +18,13 @@ Linear 1 W Power Amplifier MMIC for the 900 MHz Band Using InGaP/GaAs HBT"
 ```
  VDD ──┬────────────┬──────────────────────── choke (board, Q 20) ──┬── output match ── 50 ohm
        │ Rref 12 u  │ RD 1 u                                        │ DRAIN
- IREF ─┤            ├── RDRAIN ── replica (5 fingers, 1/80)         │
-       │  error amplifier (two stages): RDRAIN against IREF         │
+       │  REF       ├── RDRAIN ── replica (5 fingers, 1/80)         │
+ IREF ─┤ native common gate under REF                               │
+       │  error amplifier (two stages, cascode compensation)        │
        │  A ── native follower ── VBIAS (Cdec) ── Rfeed ──┐         │
  EN ───┤  pa_enable: level shifter, clamps, switches      ▼         │
        │                                     GATE ── pa_core: 16 x [Rg ── M ── Rs]
- RFIN ─┴── input match (board) ── Cin ────────┘   ▲                 │
+ RFIN ─┴── input match (board) ── Rin ── Cin ──┘  ▲                 │
                                    pa_feedback: Rf ── Cf ───────────┘
 ```
 
@@ -31,14 +32,19 @@ Linear 1 W Power Amplifier MMIC for the 900 MHz Band Using InGaP/GaAs HBT"
 
 The top cell is `pipadrive` in netlist/pipadrive.spice.
 
-| Port  | Type      | Description                                                                    |
-|-------|-----------|--------------------------------------------------------------------------------|
-| VDD   | supply    | 3.0 to 3.6 V, bias and enable blocks; the array is fed through the board choke |
-| VSS   | ground    | substrate and source returns                                                   |
-| RFIN  | RF input  | through Cin to the gate bus, DC-free                                           |
-| DRAIN | RF output | open drain of the array                                                        |
-| IREF  | analog in | 50 uA temperature-flat sink from the SoC, about 0.3 V below VDD while enabled  |
-| EN    | logic in  | high enables, 1.8 V logic (VIH 1.2 V) up to VDD                                |
+| Port  | Type      | Description                                                                                   |
+|-------|-----------|-----------------------------------------------------------------------------------------------|
+| VDD   | supply    | 3.0 to 3.6 V, bias and enable blocks; the array is fed through the board choke                |
+| VSS   | ground    | substrate and source returns                                                                  |
+| RFIN  | RF input  | through Rin and Cin to the gate bus, DC-free                                                  |
+| DRAIN | RF output | open drain of the array                                                                       |
+| IREF  | analog in | 50 uA temperature-flat sink from the SoC; the pin sits at 0.70 to 0.80 V while enabled, at VSS while disabled |
+| EN    | logic in  | high enables, 1.8 V logic (VIH 1.2 V) up to VDD                                               |
+
+Note that the IREF pin no longer sits 0.3 V below VDD. It hangs from a native
+common-gate device under the reference string, so the SoC's sink must work
+down to 0.70 V, and the pin's capacitance no longer lags the reference on a
+supply edge.
 
 ## 3. Blocks
 
@@ -48,14 +54,32 @@ reason for each size beside the device.
 | Cell        | Contents                                                                                                                                                                                                  |
 |-------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | pa_core     | 16 unit cells of 25 fingers (5 um, L 0.5 um) with 50 ohm res_high_po gate ballast and 8 ohm res_generic_po degeneration, the replica (5 fingers, ballast and degeneration 5 times a cell's), edge dummies |
-| pa_bias     | res_high_po ratio string (Rref 12 units, RD 1 unit), two-stage Miller error amplifier, native source follower with a 0.5 mA sink, Cdec, Rfeed                                                             |
-| pa_feedback | Rf 297 ohm (res_high_po) in series with Cf 14.5 pF (cap_mim_m3_1), DRAIN to GATE                                                                                                                         |
+| pa_bias     | res_high_po ratio string (Rref 12 units, RD 1 unit) with a native common-gate device between the string and the IREF pin, two-stage error amplifier with cascode (indirect) Miller compensation, native source follower with a 0.5 mA sink, Cdec, Rfeed |
+| pa_feedback | Rf 550 ohm (res_high_po) in series with Cf 8 pF (cap_mim_m3_1), DRAIN to GATE                                                                                                                            |
 | pa_enable   | EN level shifter, 3.3 V inverters, clamps of A, VBIAS and IREF to VSS, supply switches                                                                                                                    |
 
-The top level adds only Cin (12.9 pF, cap_mim_m3_1) between RFIN and the gate
-bus. The board networks (input match, choke and output match, Q 20 inductors
-and Q 50 capacitors) are in benches/board.spice. The gm/ID tables behind the
-sizes are printed by `make sizing`.
+The top level adds Rin (7.75 ohm, res_generic_po) and Cin (12.9 pF,
+cap_mim_m3_1) in series between RFIN and the gate bus. Rin is the die's own
+in-band loss, so that the amplifier stays stable with low-loss board
+inductors. The board networks (input match, choke and output match, Q 20
+inductors and Q 50 capacitors) are in benches/board.spice, with the inductor
+Q as a parameter. The board values were set once on the extracted core with
+sizing/match.py, which embeds the die's two-port at each corner in the board,
+and are held at every corner. The gm/ID tables behind the sizes are printed by
+`make sizing`.
+
+pa_core is drawn by layout/pa_core.py (gdstk) and built into
+build/gds/pa_core.gds by `make layout`. The sixteen cells sit in one row of
+two mirrored halves, with the replica at the centroid and a two-finger dummy
+at each end. Each cell has its five Rg stripes above it and its five Rs
+stripes below it, and gate fingers are contacted at both ends. The sources
+return through Rs onto a 30 um VSS strap of met3, met4 and met5 (103 mohm a
+half), which leaves the end cell 1.32 mV above the centre by the script's own
+calculation. Each cell's source node carries a label with its schematic name,
+so benches can probe it on the extracted core. The core measures 531 by
+72.4 um. doc/pa_core_layout.png is written by `make picture`.
+
+![pa_core layout](doc/pa_core_layout.png)
 
 ## 4. Results
 

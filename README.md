@@ -119,33 +119,50 @@ ratio_error_pct from 2.38% (ff_hot) to 3.07% (ss_cold).
 
 ## 5. Set-up and use
 
-The project needs ngspice, Python 3 with pip, and `signoff`, the sign-off
-command of this design flow. `signoff` is a required tool: only a run whose
-last line is SIGNOFF PASS is signed off. While items stand in signoff/pending
-the verdict is SIGNOFF OPEN.
+The project needs ngspice, Magic, netgen, KLayout, Python 3 with pip, and
+`signoff`, the sign-off command of this design flow. `signoff` is a required
+tool: only a run whose last line is SIGNOFF PASS is signed off. While items
+stand in signoff/pending the verdict is SIGNOFF OPEN. The Python packages
+(NumPy, pytest and gdstk) are installed from requirements.txt by the make
+targets.
 
 On a fresh machine these two commands do all of the set-up and run the work.
-The first runs every bench at the typical corner, and the second runs the
-measurement tests.
+The first builds the layout and runs every bench at the typical corner, and
+the second runs the measurement tests.
 
 ```
 make benches
 make test
 ```
 
-`make signoff` runs the whole sign-off (every bench at every corner and the
-mismatch samples), `make pending` prints what is still open, and `make BENCH
+`make signoff` builds the layout and runs the whole sign-off: first
+signoff/pipadrive_core.toml (DRC, LVS and extraction of pa_core, the locked
+core_s21 row and the layout fault), then signoff/pipadrive.toml (every bench
+at every corner on the extracted core, the mismatch samples and the circuit
+fault). `make pending` prints what is still open, and `make BENCH
 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which calls
 `make test`, then `make signoff`, then prints signoff/pending.
 
+These targets run outside CI, and their results are recorded:
+
+| Target       | What it runs                                                                   |
+|--------------|--------------------------------------------------------------------------------|
+| `crossings`  | sparam, sparam_q100, loop, step and idle at six crossings of the ranges, into doc/crossings.md |
+| `iq_mc_100`  | the mismatch bench with 100 fixed seeds at tt                                  |
+| `sizing`     | the gm/ID tables at tt                                                         |
+| `picture`    | doc/pa_core_layout.png from the built GDS                                      |
+
 ## 6. Layout of the repository
+
+The folders hold the following.
 
 | Folder     | Contents                                                              |
 |------------|-----------------------------------------------------------------------|
 | netlist/   | the four leaf blocks and the top level                                |
-| benches/   | board networks and one ngspice deck per bench                         |
+| layout/    | the gdstk script that draws pa_core and the script of its picture     |
+| benches/   | board networks, one ngspice deck per bench, and the crossings script  |
 | pipadrive/ | raw-file reader and measurement code, run as each bench's post script |
-| sizing/    | gm/ID sweep deck and its script                                       |
-| tests/     | pytest cases, with the decks they run in tests/cases/                 |
-| signoff/   | sign-off configuration, the locked limits and the pending list        |
-| doc/       | design review table and design failures                               |
+| sizing/    | gm/ID sweep deck and its script, and the board match script           |
+| tests/     | pytest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/   | sign-off configurations, the locked limits and the pending list       |
+| doc/       | design review table, design failures, crossing results, layout picture |

@@ -4,17 +4,17 @@
 * Off-chip lumped parts, so ideal L and C are used. Each inductor has a
 * series R for its Q at 900 MHz (R = 2 pi f L / Q, Q 20 unless the
 * instance sets q) and each capacitor a series R for Q 50
-* (R = 1 / (2 pi f C 50)). Values were set on the schematic die with
-* sizing/match.py and are held at every corner. They balance S21 at
-* ff_hot against S11 at ff_cold and K with Q-100 inductors at ss_cold
+* (R = 1 / (2 pi f C 50)). Values were set once on the extracted core with
+* sizing/match.py --core and are held at every corner. They balance S21 at
+* ss_hot against S11 at ss_cold and K with Q-100 inductors at ss_cold
 * rather than matching tt exactly.
 
 * ------------------------------------------------------------------
 * input match
 * ------------------------------------------------------------------
-* Low-pass L section. At 900 MHz RFIN looks like 13 - j38 ohm, that is
-* the 8.5 ohm input resistor and Cin in series with the gate bus (130 ohm
-* in parallel with 6.9 pF). The die is stable without this inductor's
+* Low-pass L section. RFIN looks like a low real part in series with about
+* -j38 ohm, that is the 7.75 ohm input resistor and Cin in series with the
+* gate bus. The die is stable without this inductor's
 * loss. A high-pass section (series C, shunt L at RFIN) needed more input
 * loss for K at 1.2 GHz and ended 0.3 dB lower in S21 at ff_hot.
 .subckt board_input P RFIN q=20

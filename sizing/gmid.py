@@ -21,6 +21,8 @@ import tempfile
 
 import numpy as np
 
+from match import model_files
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 DECK = os.path.join(HERE, 'gmid.spice')
 
@@ -34,21 +36,7 @@ RG_CELL = 50.0 + 1.6             # ballast plus estimated finger poly
 AV_BUDGET = 11.0
 F_RF = 900e6
 
-TT_FILES = [
-    'continuous/parameters_fet_tt.spice',
-    'continuous/parameters_res_nom.spice',
-    'continuous/parameters_cap_nom.spice',
-    'continuous/models_global.spice',
-    'continuous/models_fet.spice',
-    'continuous/models_bjt.spice',
-    'continuous/models_diodes.spice',
-    'continuous/models_resistors.spice',
-    'continuous/models_capacitors.spice',
-    'corners/tt.spice',
-    'corners/tt/specialized_cells.spice',
-    'rescap/res_typical__cap_typical.spice',
-    'rescap/res_typical__cap_typical__lin.spice',
-]
+TT_FILES = model_files('tt')
 
 
 def fail(message):

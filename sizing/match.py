@@ -5,7 +5,7 @@
 """Simulate the die as a two-port at each corner, then embed it in the
 board networks of benches/board.spice by ABCD matrices.
 
-Usage: python3 sizing/match.py [--search] [CORNER ...]
+Usage: python3 sizing/match.py [--search] [--core NETLIST] [CORNER ...]
 
 The die is netlist/pipadrive.spice with its DC feed through an ideal
 choke, so the board can be varied without another simulation. The
@@ -13,6 +13,9 @@ printed figures are those of benches/sparam.sp (Q 20) and
 benches/sparam_q100.sp (Q 100), which remain the reference. --search
 steps the board values around BOARD and keeps the set with the best
 worst-case S21 that holds S11, K and |delta| at every corner given.
+--core takes pa_core from another netlist, such as the extracted one that
+`signoff extract signoff/pipadrive_core.toml pa_core` writes to
+build/extracted/pa_core.spice; the board was set on that one.
 """
 import itertools
 import os
@@ -60,14 +63,11 @@ def limits_corners():
         return {corner['name']: corner for corner in tomllib.load(handle)['corner']}
 
 
-def model_header(corner):
-    base = os.path.join(os.environ['PDK_ROOT'], 'sky130A', 'libs.tech', 'combined')
-    process = corner['process']
-    res = corner.get('res', 'typical')
-    cap = corner.get('cap', 'typical')
+def model_files(process, res='typical', cap='typical'):
+    """The kit's combined model files for one process, res and cap corner."""
     res_parameters = {'typical': 'nom'}.get(res, res)
     cap_parameters = {'typical': 'nom'}.get(cap, cap)
-    files = [
+    return [
         f'continuous/parameters_fet_{process}.spice',
         f'continuous/parameters_res_{res_parameters}.spice',
         f'continuous/parameters_cap_{cap_parameters}.spice',
@@ -82,6 +82,11 @@ def model_header(corner):
         f'rescap/res_{res}__cap_{cap}.spice',
         f'rescap/res_{res}__cap_{cap}__lin.spice',
     ]
+
+
+def model_header(corner):
+    base = os.path.join(os.environ['PDK_ROOT'], 'sky130A', 'libs.tech', 'combined')
+    files = model_files(corner['process'], corner.get('res', 'typical'), corner.get('cap', 'typical'))
     lines = ['.param MC_MM_SWITCH=0', '.param MC_PR_SWITCH=0', '.param corner_factor=1',
              '.param process_mc_factor=1', '.param mismatch_factor=1']
     lines += ['.include ' + os.path.join(base, name) for name in files]
@@ -123,9 +128,12 @@ write die_band.raw s_1_1 s_1_2 s_2_1 s_2_2
 """
 
 
-def die_sparameters(corner, netlist=os.path.join(ROOT, 'netlist')):
+def die_sparameters(corner, netlist=os.path.join(ROOT, 'netlist'), core=None):
     """Frequency and the 2x2 S matrices of the die, wide sweep then band."""
-    cells = '\n'.join(f'.include {os.path.join(netlist, name)}.spice' for name in CELLS)
+    paths = {name: os.path.join(netlist, name + '.spice') for name in CELLS}
+    if core:
+        paths['pa_core'] = os.path.abspath(core)
+    cells = '\n'.join(f'.include {paths[name]}' for name in CELLS)
     with tempfile.TemporaryDirectory() as folder:
         deck = os.path.join(folder, 'die.sp')
         # the kit's binned native device needs the HSPICE-compatible mode that signoff sets
@@ -296,9 +304,14 @@ def search(dies, board, span=3):
 
 def main(arguments):
     do_search = '--search' in arguments
+    core = None
+    if '--core' in arguments:
+        at = arguments.index('--core')
+        core = arguments[at + 1]
+        arguments = arguments[:at] + arguments[at + 2:]
     corners = limits_corners()
     names = [name for name in arguments if name != '--search'] or list(corners)
-    dies = {name: die_sparameters(corners[name]) for name in names}
+    dies = {name: die_sparameters(corners[name], core=core) for name in names}
 
     print(f"{'corner':10s} {'Q':>4s} {'S21 dB':>8s} {'S11 dB':>8s} {'K min':>7s} {'at MHz':>7s} {'delta':>7s}")
     for name, die in dies.items():

@@ -139,8 +139,8 @@ The table lists each finding with its severity, the fix and the run that covers 
    * - V8
      - The extracted core has one device a finger, so each transient costs several times more.
      - moderate
-     - One extracted drive run was timed (6 min 20 s at tt with 14 levels), and the drive levels below the drive level were dropped.
-     - CI wall time, in the README
+     - One extracted drive run was timed (6 min 20 s at tt with 14 levels), and the levels below the drive level were dropped (6 min 2 s at ss_hot with 9 levels). The supply bench is the longest at about 7 min a corner, and CI does not run it.
+     - CI wall time (836 s on 8 cores), in the README
    * - V9
      - The reference string of 3 units may not fail the model's P1dB row.
      - serious

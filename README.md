@@ -5,8 +5,10 @@ radio SoC on SKY130. Sixteen ballasted nfet_g5v0d10v5 unit cells drive a
 lumped choke and output match on the board. Their bias comes from a replica of
 the unit cell in a resistor-ratio feedback mirror, so the quiescent current is
 set by IREF and a resistor ratio rather than by the threshold voltage. A
-drain-gate Rf-Cf pair gives shunt feedback for a low-Q real input, and an
-enable block shuts everything off from a 1.8 V logic input.
+drain-gate Rf-Cf pair gives shunt feedback that sets the gain and a real
+input, a small series resistor at RFIN keeps the die stable without help
+from board loss, and an enable block shuts everything off from a 1.8 V logic
+input.
 
 The architecture is a CMOS port of the active-biased HBT driver in "Highly
 Linear 1 W Power Amplifier MMIC for the 900 MHz Band Using InGaP/GaAs HBT"
@@ -83,39 +85,97 @@ so benches can probe it on the extracted core. The core measures 531 by
 
 ## 4. Results
 
-Every figure below comes from the schematic netlists (kit devices with junction
-areas and estimated wire loads, no layout) in one whole `signoff run
-signoff/pipadrive.toml` of this revision, over the five corners of the locked
-limits and 30 fixed-seed mismatch samples. The link-budget model is not built
-yet, so its rows are open.
+Every figure in this table comes from the whole sign-off that `.ci/run` ran
+on a clean clone of revision 529cf8a, over the five corners of the locked
+limits and 30 fixed-seed mismatch samples. pa_core is simulated from its
+C-only extraction (Magic), and pa_bias, pa_feedback and pa_enable from their
+schematics, which is why signoff words each status as "met on the
+schematic". The link-budget model is not built yet, so its rows are open.
 
-| Figure                       | Limit           | tt     | Worst  | At              |
-|------------------------------|-----------------|--------|--------|-----------------|
-| sparam.s21_db                | at least 12 dB  | 13.73  | 12.56  | ff_hot          |
-| sparam.s11_worst_db          | at most -10 dB  | -12.68 | -10.62 | ss_hot          |
-| sparam.k_min                 | above 1         | 1.079  | 1.034  | ss_cold         |
-| sparam.delta_max             | below 1         | 0.935  | 0.939  | ff_cold         |
-| loop.pm_deg                  | at least 50 deg | 66.5   | 63.0   | ff_hot          |
-| burst.gain_db                | at least 12 dB  | 13.70  | 12.54  | ff_hot          |
-| burst.startup_ns             | at most 1000 ns | 94     | 123    | ss_hot          |
-| burst.ioff_ua                | at most 10 uA   | 0.005  | 0.29   | ff_hot          |
-| step.settle_ns               | at most 50 ns   | 20.8   | 30.1   | ss_cold         |
-| drive.pout_dbm               | at least 13 dBm | 14.33  |        | tt only         |
-| drive.compression_db         | at most 1 dB    | 0.40   |        | tt only         |
-| idle.idd_ma                  | at most 55 mA   | 50.62  |        | tt only         |
-| iq_temp.drift_pct            | at most 6 %     | 0.037  |        | tt only         |
-| iq_mc.iq_ma, sigma/mean      | at most 0.03    | 0.0114 |        | tt, 30 samples  |
-| iq_mc.cell_dev_pct           | at most 10 %    | 1.28   | 1.28   | tt, sample 29   |
-| drive.p1db_out_dbm (own row) | at least 13 dBm | 16.61  | 16.04  | ss_hot          |
-| drive.pae_pct (stretch)      | at least 25 %   | 22.2   |        | tt only, missed |
-| model rows                   |                 |        |        | not built       |
+| Figure                                   | Limit           | tt     | Worst  | At                  |
+|------------------------------------------|-----------------|--------|--------|---------------------|
+| sparam.s21_db                            | at least 12 dB  | 13.10  | 12.26  | ss_hot              |
+| sparam.s11_worst_db                      | at most -10 dB  | -13.43 | -11.32 | ss_cold             |
+| sparam.k_min                             | above 1         | 1.197  | 1.167  | ss_cold             |
+| sparam.delta_max                         | below 1         | 0.936  | 0.941  | ff_cold             |
+| loop.pm_deg                              | at least 50 deg | 67.0   | 63.0   | ff_cold             |
+| burst.gain_db                            | at least 12 dB  | 13.07  | 12.23  | ss_hot              |
+| burst.startup_ns                         | at most 1000 ns | 181    | 216    | ss_hot              |
+| burst.ioff_ua                            | at most 10 uA   | 0.006  | 0.32   | ff_hot              |
+| step.settle_ns                           | at most 50 ns   | 11.5   | 16.4   | ss_cold             |
+| drive.pout_dbm                           | at least 13 dBm | 13.78  |        | tt only             |
+| drive.compression_db                     | at most 1 dB    | 0.31   |        | tt only             |
+| idle.idd_ma                              | at most 55 mA   | 50.90  |        | tt only             |
+| iq_temp.drift_pct                        | at most 6 %     | 0.20   |        | tt only             |
+| iq_mc.iq_ma, sigma/mean                  | at most 0.03    | 0.0278 |        | tt, 30 samples      |
+| iq_mc.cell_dev_pct                       | at most 10 %    |        | 3.81   | tt, sample 19       |
+| drive.p1db_out_dbm (own row)             | at least 13 dBm | 16.75  | 16.18  | ss_hot              |
+| sparam_q100.k_min (own row)              | above 1         | 1.053  | 1.031  | ss_cold             |
+| sparam_q100.delta_max (own row)          | below 1         | 0.973  | 0.978  | ff_cold             |
+| sparam.s21_db at 3.0 V (own row)         | at least 12 dB  |        | 12.25  | ff_hot at 3.0 V     |
+| loop.pm_deg at 3.0 V (own row)           | at least 50 deg |        | 61.1   | ff_hot at 3.0 V     |
+| drive.pae_pct (stretch)                  | at least 25 %   | 22.4   |        | tt only, missed     |
+| model rows                               |                 |        |        | not built           |
 
 The drive level is 1 dBm available from a 50 ohm source, and the small-signal
-level is -20 dBm. The same run printed these figures without a limit at tt:
-loop.ugf_mhz 25.9 (17.6 at ss_hot, 39.3 at ff_cold), burst.iref_min_v
--0.011 V, drive.peak_drain_v 6.38 V and idle.ratio_error_pct 2.69%. Runs of
-the idle bench at the other four corners (`make idle CORNER=...`) gave
-ratio_error_pct from 2.38% (ff_hot) to 3.07% (ss_cold).
+level is -20 dBm. The Q-100 rows hold K and |delta| with the board's
+inductors at Q 100, so that the die does not rely on board loss for its
+stability. The same run printed these figures without a limit at tt:
+loop.ugf_mhz 27.2 (18.4 at ss_hot, 41.3 at ff_cold), burst.iref_min_v
+-0.011 V, drive.peak_drain_v 6.36 V (6.97 V at ff_cold) and
+idle.ratio_error_pct 3.08%.
+
+The core's own configuration (signoff/pipadrive_core.toml) ended in SIGNOFF
+PASS in the same CI run: zero DRC errors in Magic and KLayout, an LVS match
+in netgen, core_s21 met at every corner (worst 12.26 dB at ss_hot), the
+layout fault caught, and an area of 38470 um2.
+
+The mismatch bench reads each cell's current as the drop across its own
+degeneration, because the extracted core renumbers its devices. That
+reading carries the degeneration's own mismatch, so it reads high. On the
+schematic with the first bias loop, the devices' own currents gave a worst
+cell of 1.28% over 30 samples (revision 9db1c51), and the source drops gave
+3.67% (revision f524ddf). `make iq_mc_100` at revision 529cf8a (extracted core, 100
+samples) gave Iq sigma/mean of 0.0244 and a worst cell of 4.16%. CI keeps
+30 samples. The change to the bias loop's compensation raised Iq sigma/mean
+on the schematic from 0.0114 to 0.0168 (30 samples), because the error
+amplifier's loads now also carry the compensation branch.
+
+`make crossings` at revision 2e35f23 ran the shortest benches at six
+crossings of the specification's ranges on the extracted core, and every row
+that they print was met (doc/crossings.md). The thinnest are S11 of
+-10.3 dB with fast transistors, high passives, 3.6 V and -40 C, and K with
+Q-100 inductors of 1.022 there.
+
+The extracted core leaves out the gate fingers' own poly resistance (about
+1.6 ohm a cell), which C-only extraction cannot see. On the schematic at tt
+the same resistance moved S21 by 0.02 dB and K by 0.002. One RC extraction
+of pa_core outside CI put the end cells' source returns 1.245 mV above the
+centre cells' and the sixteen cell currents within 0.56% of each other at tt.
+
+No row names supply rejection, and signoff runs a bench only for a row, so
+CI does not run the supply bench. Its figures below come from `signoff sim
+signoff/pipadrive.toml supply --corner ...` on the extracted core, at
+revision 1c832c0 for tt and 529cf8a for the other corners (their netlists
+differ only in comments), set beside the first bias loop on the schematic
+(revision c68fd26).
+Both supplies cross 3.0 to 3.6 V and come back, with 5 ns or 100 ns edges,
+at 1 dBm available drive. The excursion is the largest departure of VBIAS
+beyond its settled values, and the dip is the largest fall of the output
+amplitude.
+
+| Corner  | Bias loop | VDD to VBIAS, worst | VBIAS, 5 ns | Dip, 5 ns | VBIAS, 100 ns | Dip, 100 ns |
+|---------|-----------|---------------------|-------------|-----------|---------------|-------------|
+| tt      | first     | +1.15 dB            | +487 mV     | 10.75 dB  | -58.8 mV      | 1.06 dB     |
+| tt      | now       | -12.41 dB           | -90.8 mV    | 1.67 dB   | +6.8 mV       | 0.15 dB     |
+| ss_hot  | now       | -13.21 dB           | -87.3 mV    | 1.24 dB   | +8.2 mV       | 0.16 dB     |
+| ss_cold | first     | +0.35 dB            | +450 mV     | 10.18 dB  | -53.5 mV      | 1.23 dB     |
+| ss_cold | now       | -11.89 dB           | -81.6 mV    | 1.76 dB   | +6.0 mV       | 0.17 dB     |
+| ff_cold | now       | -11.01 dB           | -94.7 mV    | 2.20 dB   | +5.6 mV       | 0.14 dB     |
+| ff_hot  | first     | +2.09 dB            | +512 mV     | 11.63 dB  | -63.5 mV      | 0.88 dB     |
+| ff_hot  | now       | -11.83 dB           | -99.6 mV    | 1.55 dB   | +7.4 mV       | 0.12 dB     |
+
+The whole CI run (`.ci/run`, 8 cores) took 836 s.
 
 ## 5. Set-up and use
 

@@ -5,8 +5,10 @@ PYTHON  ?= python3
 CONFIG  := signoff/pipadrive.toml
 BENCHES := sparam sparam_q100 loop burst step drive idle iq_temp iq_mc supply
 CORNER  ?= tt
+RUN     ?= build/signoff/pipadrive
+LABEL   ?=
 
-.PHONY: all deps test layout picture signoff pending benches sizing crossings iq_mc_100 $(BENCHES) clean
+.PHONY: all deps test layout picture plots signoff pending benches sizing crossings iq_mc_100 $(BENCHES) clean
 
 all: test signoff
 
@@ -25,6 +27,10 @@ layout: deps
 # picture of the drawn core for the documents
 picture: layout
 	klayout -zz -r layout/picture.py
+
+# datasheet plots from a whole sign-off run, e.g. LABEL="whole sign-off of 529cf8a"
+plots: deps
+	$(PYTHON) doc/plots.py $(RUN) --label "$(LABEL)"
 
 # drawn core, then the whole sign-off at every corner
 signoff: deps layout

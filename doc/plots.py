@@ -128,26 +128,9 @@ def drive_levels(run):
         raise MeasurementError(f"{path}: the deck steps {len(listed)} levels, "
                                f"{len(paths)} raw files are there")
 
-    # each level measured as in post.drive
-    available, output, gain, pae = [], [], [], []
-    for raw in paths:
-        with named(raw):
-            plot = post.only_plot(raw)
-            time = post.signal(plot, "time")
-            t_end = time[-1]
-            source = post.settled_phasor(time, post.signal(plot, "v(src)"), t_end)[1]
-            port = measure.phasors(time, post.signal(plot, "v(p1)"), post.F0, t_end,
-                                   post.WINDOW, harmonics=1)[1]
-            drain = post.settled_phasor(time, post.signal(plot, "v(p2)"), t_end)[1]
-            supply = post.supply_current(plot, "vsup") + post.supply_current(plot, "vchoke")
-            dc = measure.phasors(time, supply, post.F0, t_end, post.WINDOW, harmonics=1)[0]
-
-            p_in_w = 0.5 * np.real(port * np.conj((source - port) / post.R_PORT))
-            p_out_w = abs(drain) ** 2 / 2 / post.R_PORT
-            available.append(measure.dbm(abs(source) / 2))
-            output.append(measure.dbm(abs(drain)))
-            gain.append(output[-1] - available[-1])
-            pae.append(measure.pae_pct(p_out_w, p_in_w, vdd * np.real(dc)))
+    with named(path):
+        available, gain, pae, _ = post.drive_levels(path, vdd)
+    output = [level + step for level, step in zip(available, gain)]
 
     order = np.argsort(available)
     levels = {name: np.array(values)[order] for name, values in

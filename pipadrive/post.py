@@ -189,8 +189,10 @@ def step(folder, t_on=100e-9, t_off=400e-9):
     emit("settle_ns", max(settle) * 1e9)
 
 
-def drive(folder):
-    vdd = corner_value("SIGNOFF_VDD")
+def drive_levels(folder, vdd=None):
+    """Available power, gain, PAE and peak drain voltage of each drive level."""
+    if vdd is None:
+        vdd = corner_value("SIGNOFF_VDD")
     paths = sorted(folder.glob("drive_*.raw"), key=lambda path: int(path.stem.split("_")[1]))
     if len(paths) < 3:
         raise MeasurementError("drive: fewer than three levels were run")
@@ -215,7 +217,11 @@ def drive(folder):
         pae.append(measure.pae_pct(p_out_w, p_in_w, vdd * np.real(dc)))
         window = time >= t_end - WINDOW
         peak.append(np.max(signal(plot, "v(drain)")[window]))
+    return available, gain, pae, peak
 
+
+def drive(folder):
+    available, gain, pae, peak = drive_levels(folder)
     available = np.array(available)
     gain = np.array(gain)
     small = int(np.argmin(np.abs(available - SMALL_SIGNAL_DBM)))

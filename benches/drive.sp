@@ -33,14 +33,14 @@ xout    vddb    drain   p2                      board_output
 * small signal, then 1 dB steps from the 1 dBm drive level through compression
 * Levels below the drive level are left out because the extracted core makes
 * each run several times longer, and the 1 dB point lies between 3 and 5 dBm.
-save v(src) v(p1) v(p2) v(drain) i(vsup) i(vchoke)
+save v(src) v(p1) v(p2) v(drain) v(xdut.gate) i(vsup) i(vchoke)
 let index = 0
 foreach p_avail -20 1 2 3 4 5 6 7 8
   let v_peak = sqrt(8 * 50 * 1e-3 * 10 ^ ($p_avail / 10))
   alterparam v_source = $&v_peak
   reset
   tran 25p 150n 0 25p
-  write drive_{$&index}.raw v(src) v(p1) v(p2) v(drain) i(vsup) i(vchoke)
+  write drive_{$&index}.raw v(src) v(p1) v(p2) v(drain) v(xdut.gate) i(vsup) i(vchoke)
   let index = index + 1
 end
 .endc

@@ -129,7 +129,7 @@ def drive_levels(run):
                                f"{len(paths)} raw files are there")
 
     with named(path):
-        available, gain, pae, _ = post.drive_levels(path, vdd)
+        available, gain, pae, _, _ = post.drive_levels(path, vdd)
     output = [level + step for level, step in zip(available, gain)]
 
     order = np.argsort(available)

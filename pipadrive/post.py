@@ -19,6 +19,8 @@ DRIVE_DBM = 1.0
 SMALL_SIGNAL_DBM = -20.0
 IQ_TEMPERATURES = (-40, -15, 0, 25, 50, 85)
 WINDOW = 20e-9
+# the kit holds its thick-oxide models to 5.5 V across the gate
+GATE_DRAIN_RATING_V = 5.5
 SUPPLY_BAND = (100e3, 1e9)
 SUPPLY_STEPS = (150e-9, 450e-9)
 SUPPLY_STEP_V = 0.6
@@ -190,14 +192,14 @@ def step(folder, t_on=100e-9, t_off=400e-9):
 
 
 def drive_levels(folder, vdd=None):
-    """Available power, gain, PAE and peak drain voltage of each drive level."""
+    """Available power, gain, PAE, peak drain and gate-drain voltage of each level."""
     if vdd is None:
         vdd = corner_value("SIGNOFF_VDD")
     paths = sorted(folder.glob("drive_*.raw"), key=lambda path: int(path.stem.split("_")[1]))
     if len(paths) < 3:
         raise MeasurementError("drive: fewer than three levels were run")
 
-    available, gain, pae, peak = [], [], [], []
+    available, gain, pae, peak, gate_drain = [], [], [], [], []
     for path in paths:
         plot = only_plot(path)
         time = signal(plot, "time")
@@ -216,12 +218,14 @@ def drive_levels(folder, vdd=None):
         gain.append(p_out - p_avail)
         pae.append(measure.pae_pct(p_out_w, p_in_w, vdd * np.real(dc)))
         window = time >= t_end - WINDOW
-        peak.append(np.max(signal(plot, "v(drain)")[window]))
-    return available, gain, pae, peak
+        drain = signal(plot, "v(drain)")[window]
+        peak.append(np.max(drain))
+        gate_drain.append(np.max(drain - signal(plot, "v(xdut.gate)")[window]))
+    return available, gain, pae, peak, gate_drain
 
 
 def drive(folder):
-    available, gain, pae, peak = drive_levels(folder)
+    available, gain, pae, peak, gate_drain = drive_levels(folder)
     available = np.array(available)
     gain = np.array(gain)
     small = int(np.argmin(np.abs(available - SMALL_SIGNAL_DBM)))
@@ -239,6 +243,17 @@ def drive(folder):
     emit("p1db_out_dbm", p1db_out)
     emit("pae_pct", float(np.interp(p1db_in, available[order], np.array(pae)[order])))
     emit("peak_drain_v", max(peak))
+
+    # largest drive that keeps the cells' gate-drain voltage inside the rating,
+    # printed only where the stepped levels cross it
+    stress = np.array(gate_drain)[order]
+    emit("gate_drain_peak_v", float(stress.max()))
+    over = np.flatnonzero(stress > GATE_DRAIN_RATING_V)
+    if over.size and over[0] > 0:
+        i = int(over[0])
+        fraction = (GATE_DRAIN_RATING_V - stress[i - 1]) / (stress[i] - stress[i - 1])
+        levels = available[order]
+        emit("rated_drive_dbm", levels[i - 1] + fraction * (levels[i] - levels[i - 1]))
 
 
 def iq_mc(folder, cells=16):

@@ -167,6 +167,19 @@ def burst(folder):
     emit("gain_db", measure.dbm(abs(final[1])) - available)
 
 
+def shutdown_drive(folder):
+    plot = only_plot(folder / "shutdown_drive.raw")
+    time = signal(plot, "time")
+    t_end = time[-1]
+    supply = supply_current(plot, "vsup") + supply_current(plot, "vchoke")
+    source = settled_phasor(time, signal(plot, "v(src)"), t_end)[1]
+    output = settled_phasor(time, signal(plot, "v(p2)"), t_end)[1]
+    dc = measure.phasors(time, supply, F0, t_end, WINDOW, harmonics=1)[0]
+    emit("p_avail_dbm", measure.dbm(abs(source) / 2))
+    emit("ioff_ma", 1e3 * np.real(dc))
+    emit("isolation_db", measure.dbm(abs(source) / 2) - measure.dbm(abs(output)))
+
+
 def step(folder, t_on=100e-9, t_off=400e-9):
     plot = only_plot(folder / "step.raw")
     time = signal(plot, "time")
@@ -329,6 +342,7 @@ BENCHES = {
     "drive": drive,
     "iq_mc": iq_mc,
     "supply": supply,
+    "shutdown_drive": shutdown_drive,
 }
 
 

@@ -1,0 +1,31 @@
+pipadrive shutdown current under 8 dBm drive
+* ------------------------------------------------------------------
+* shutdown_drive.sp  Supply current and isolation with EN low and RF on
+* ------------------------------------------------------------------
+.include netlist/pipadrive.spice
+.include benches/board.spice
+
+* supplies and bias, EN held low
+vsup    vdd     0       {vdd}
+vchoke  vddb    0       {vdd}
+ven     en      0       0
+iiref   iref    0       50u
+riref   iref    0       20meg
+ciref   iref    0       1p
+
+* source: 8 dBm available is 1.59 V peak open circuit
+vrf     src     0       dc 0 sin(0 1.5887 900meg)
+rsrc    src     p1      50
+rload   p2      0       50
+
+* amplifier and board
+xin     p1      rfin                            board_input
+xdut    vdd     0       rfin    drain   iref en pipadrive
+xout    vddb    drain   p2                      board_output
+
+.control
+save v(src) v(p2) i(vsup) i(vchoke)
+tran 25p 200n 0 25p
+write shutdown_drive.raw v(src) v(p2) i(vsup) i(vchoke)
+.endc
+.end

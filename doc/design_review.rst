@@ -142,10 +142,10 @@ The table lists each finding with its severity, the fix and the run that covers 
      - One extracted drive run was timed (6 min 20 s at tt with 14 levels), and the levels below the drive level were dropped (6 min 2 s at ss_hot with 9 levels). The supply bench is the longest at about 7 min a corner, and CI does not run it.
      - CI wall time (836 s on 8 cores), in the README
    * - V9
-     - The reference string of 3 units may not fail the model's P1dB row.
+     - The reference string of 3 units may not fail the model's P1dB row, because the array may turn class AB and a fitted cubic may expand and find no 1 dB point.
      - serious
-     - The circuit fault that a model row must catch is chosen by trials when the model is built.
-     - signoff/pending (fault_reference_string)
+     - Tried on a copy with the model bench at tt, ss_hot, ss_cold, ff_hot and ff_cold. The array fell to about a third of its current, not a quarter (17.4 to 19.9 mA from 50.7 to 51.4 mA), because the loop's remaining error of about 30 mV is a large share of the smaller drop across RD. The gain fell 1 dB inside the fitted levels at every corner, and the model's P1dB read 10.47 to 11.53 dBm against 13. The gain error at tt was 0.33 dB, so the agreement row does not catch it. No other candidate was needed, and the slip is kept as the fault reference_string.
+     - the faults check (reference_string fails model_p1db)
    * - D4
      - The extracted core loses 0.8 dB of S21 against the schematic, mostly through 117 fF of drain-to-gate wiring coupling, and missed S21 at ss_hot (11.96 dB) and S11 at ss_cold (-9.58 dB).
      - serious

@@ -26,7 +26,6 @@ FIT_DBM       = (3.0, 5.0, 7.0)
 EXTRA_DBM     = (9.0, 11.0, 13.0)
 TONE_BACKOFF  = 20.0
 KNEE_FRACTION = 0.9
-STRING_UNITS  = 12
 
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
@@ -111,6 +110,15 @@ def instance_size(path, instance):
     raise ModelError(f"{instance} not found in {path}")
 
 
+def string_units(path):
+    """Units of the reference string, counted from the netlist."""
+    count = sum(1 for line in Path(path).read_text().splitlines()
+                if re.match(r"xrref\d+\s", line, re.I))
+    if count == 0:
+        raise ModelError(f"no reference string units in {path}")
+    return count
+
+
 # ---------------------------------------------------------------- operating point
 
 def operating_point(folder):
@@ -162,7 +170,7 @@ def iq_error(values):
     sigma_replica = budget.sigma_vt("nfet_g5v0d10v5", *instance_size(core, "xmr"))
     sigma_replica_rs = budget.sigma_resistor("res_generic_po", *instance_size(core, "xrsr"))
     sigma_unit = budget.sigma_resistor("res_high_po", *instance_size(bias, "xrd"))
-    sigma_ratio = sigma_unit * np.sqrt(1.0 + 1.0 / STRING_UNITS)
+    sigma_ratio = sigma_unit * np.sqrt(1.0 + 1.0 / string_units(bias))
 
     # offset at the pair's gates, the loads and branch sinks referred through
     # the degenerated input transconductance

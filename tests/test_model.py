@@ -174,6 +174,16 @@ def test_instance_sizes_from_a_netlist():
         bench.instance_size(sizes, "xmthree")
 
 
+def test_string_units_are_counted(tmp_path):
+    netlist = tmp_path / "string.spice"
+    netlist.write_text("xrref1 a b VSS res\nxrref2 b c VSS res\n* xrref3 c d VSS res\n"
+                       "xrd c d VSS res\n")
+    assert bench.string_units(netlist) == 2
+    netlist.write_text("xrd c d VSS res\n")
+    with pytest.raises(ModelError):
+        bench.string_units(netlist)
+
+
 # ------------------------------------------------------------------
 # Level runs from ngspice
 # ------------------------------------------------------------------

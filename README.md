@@ -83,6 +83,20 @@ so benches can probe it on the extracted core. The core measures 531 by
 
 ![pa_core layout](doc/pa_core_layout.png)
 
+The link-budget model in model/ is the `model` bench, a command that
+simulates its own runs at each corner through the same extracted core. It
+splits the small-signal S21 into the input mismatch, the input network's
+loss, the die's power gain and the output network's loss, and fits a
+complex polynomial core (AM-AM and AM-PM) to single-level transients at 3,
+5 and 7 dBm available. From the core it predicts the output P1dB, OIP3 with
+two tones 1 MHz apart and the gain at the 1 dBm drive level, and a
+transistor run at that level, which the fit never used, gives the gain
+error. DC sweeps of pa_core alone give the array's gm/ID and knee, an .op of
+the amplifier gives the bias loop's device gm, and with the kit's mismatch
+coefficients they sum to an Iq error term. Output noise and the noise figure
+come from .noise, beside a check that the poly resistors make their thermal
+noise. doc/datasheet.rst holds the figures.
+
 ## 4. Results
 
 Every figure in this table comes from the whole sign-off that `.ci/run` ran
@@ -183,8 +197,8 @@ The project needs ngspice, Magic, netgen, KLayout, Python 3 with pip, and
 `signoff`, the sign-off command of this design flow. `signoff` is a required
 tool: only a run whose last line is SIGNOFF PASS is signed off. While items
 stand in signoff/pending the verdict is SIGNOFF OPEN. The Python packages
-(NumPy, pytest and gdstk) are installed from requirements.txt by the make
-targets.
+(NumPy, pytest, gdstk and matplotlib) are installed from requirements.txt by
+the make targets.
 
 On a fresh machine these two commands do all of the set-up and run the work.
 The first builds the layout and runs every bench at the typical corner, and
@@ -211,6 +225,9 @@ These targets run outside CI, and their results are recorded:
 | `iq_mc_100`  | the mismatch bench with 100 fixed seeds at tt                                  |
 | `sizing`     | the gm/ID tables at tt                                                         |
 | `picture`    | doc/pa_core_layout.png from the built GDS                                      |
+| `plots`      | the datasheet's plots from a whole sign-off run, `make plots RUN=build/signoff/pipadrive LABEL="..."` |
+| `shutdown_drive` | supply current and isolation with EN low and 8 dBm available, one corner (`CORNER=`) |
+| `supply`     | VDD-to-VBIAS gain and the 5 ns and 100 ns supply steps, one corner            |
 
 ## 6. Layout of the repository
 
@@ -222,7 +239,8 @@ The folders hold the following.
 | layout/    | the gdstk script that draws pa_core and the script of its picture     |
 | benches/   | board networks, one ngspice deck per bench, and the crossings script  |
 | pipadrive/ | raw-file reader and measurement code, run as each bench's post script |
+| model/     | the link-budget model, its command bench and its decks                |
 | sizing/    | gm/ID sweep deck and its script, and the board match script           |
 | tests/     | pytest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/   | sign-off configurations, the locked limits and the pending list       |
-| doc/       | design review table, design failures, crossing results, layout picture |
+| doc/       | datasheet and its plots script, design review table, design failures, crossing results, layout picture |

@@ -33,9 +33,11 @@ rin_series  n_ls  RFIN   {6.2832 * f_q * 10.25n / q}
 * ------------------------------------------------------------------
 * choke and output match
 * ------------------------------------------------------------------
-* The choke is the shunt element of the match. It tunes out about 4.5 pF
-* at the drain, which then sees 50 ohm, the load line for 48 mA with the
-* swing left at 3.0 V. The series C is only a DC block. The feedback
+* The choke is the shunt element of the match and also sets the load line.
+* The drain carries only about 1.5 pF of its own, so the choke does not
+* resonate it at 900 MHz, and the cells' channels see an inductive
+* 26+18j ohm at tt. A larger choke raises PAE but costs S11 at the fast,
+* high-passive crossing (Design failures, section 33). The series C is only a DC block. The feedback
 * holds the drain's own output impedance near 40 ohm, so the output is
 * already close to a conjugate match, and a step-up to 62 ohm (series C
 * of 6 to 20 pF) gained no S21 at any corner.
@@ -43,7 +45,7 @@ rin_series  n_ls  RFIN   {6.2832 * f_q * 10.25n / q}
 .param f_q = 900meg
 
 * choke, VDD to DRAIN
-lchoke      VDD    n_lc   6.50n    $ resonates the drain node, 97 mV DC drop at 49 mA
+lchoke      VDD    n_lc   6.50n    $ from match.py with the input match, 91 mV DC drop at 49 mA
 rchoke      n_lc   DRAIN  {6.2832 * f_q * 6.50n / q}
 
 * series C to the load

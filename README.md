@@ -99,16 +99,18 @@ noise. doc/datasheet.rst holds the figures.
 
 ## 4. Results
 
-Every figure in this table comes from the whole sign-off that `.ci/run` ran
-on a clean clone of revision 529cf8a, over the five corners of the locked
-limits and 30 fixed-seed mismatch samples. pa_core is simulated from its
-C-only extraction (Magic), and pa_bias, pa_feedback and pa_enable from their
-schematics, which is why signoff words each status as "met on the
-schematic". The link-budget model is not built yet, so its rows are open.
+Every figure in this table comes from the whole sign-off (`signoff run` of
+both configurations) on a clean clone of revision ab9c105, over the five
+corners of the locked limits and 30 fixed-seed mismatch samples. pa_core is
+simulated from its C-only extraction (Magic), and pa_bias, pa_feedback and
+pa_enable from their schematics, which is why signoff words each status as
+"met on the schematic". Every row is met, and the PAE stretch row is
+missed. doc/datasheet.rst gives the figures in full, with the model's link
+budget and the plots.
 
 | Figure                                   | Limit           | tt     | Worst  | At                  |
 |------------------------------------------|-----------------|--------|--------|---------------------|
-| sparam.s21_db                            | at least 12 dB  | 13.10  | 12.26  | ss_hot              |
+| sparam.s21_db                            | at least 12 dB  | 13.10  | 12.25  | ss_hot              |
 | sparam.s11_worst_db                      | at most -10 dB  | -13.43 | -11.32 | ss_cold             |
 | sparam.k_min                             | above 1         | 1.197  | 1.167  | ss_cold             |
 | sparam.delta_max                         | below 1         | 0.936  | 0.941  | ff_cold             |
@@ -128,21 +130,31 @@ schematic". The link-budget model is not built yet, so its rows are open.
 | sparam_q100.delta_max (own row)          | below 1         | 0.973  | 0.978  | ff_cold             |
 | sparam.s21_db at 3.0 V (own row)         | at least 12 dB  |        | 12.25  | ff_hot at 3.0 V     |
 | loop.pm_deg at 3.0 V (own row)           | at least 50 deg |        | 61.1   | ff_hot at 3.0 V     |
+| model.p1db_dbm                           | at least 13 dBm | 16.86  | 16.27  | ss_hot              |
+| model.gain_error_db                      | at most 0.5 dB  | 0.08   |        | tt only             |
+| model.oip3_dbm (stretch)                 | at least 24 dBm | 27.2   | 27.0   | ss_cold             |
 | drive.pae_pct (stretch)                  | at least 25 %   | 22.4   |        | tt only, missed     |
-| model rows                               |                 |        |        | not built           |
 
 The drive level is 1 dBm available from a 50 ohm source, and the small-signal
 level is -20 dBm. The Q-100 rows hold K and |delta| with the board's
 inductors at Q 100, so that the die does not rely on board loss for its
 stability. The same run printed these figures without a limit at tt:
 loop.ugf_mhz 27.2 (18.4 at ss_hot, 41.3 at ff_cold), burst.iref_min_v
--0.011 V, drive.peak_drain_v 6.36 V (6.97 V at ff_cold) and
-idle.ratio_error_pct 3.08%.
+-0.011 V, drive.peak_drain_v 6.36 V (6.97 V at ff_cold),
+drive.rated_drive_dbm 7.33 (5.54 at ff_cold, where the cells' gate-drain
+voltage reaches 5.5 V), model.noise_figure_db 4.62 and
+idle.ratio_error_pct 3.08%. The planted fault of the reference string with
+3 units in place of 12 drops the model's P1dB to 10.5 to 11.5 dBm, and the
+faults check catches it through model_p1db.
 
 The core's own configuration (signoff/pipadrive_core.toml) ended in SIGNOFF
-PASS in the same CI run: zero DRC errors in Magic and KLayout, an LVS match
-in netgen, core_s21 met at every corner (worst 12.26 dB at ss_hot), the
-layout fault caught, and an area of 38470 um2.
+PASS in the same sign-off: zero DRC errors in Magic and KLayout, an LVS match
+in netgen, core_s21 met at every corner (worst 12.25 dB at ss_hot), the
+layout fault caught, and an area of 38470 um2. The whole-amplifier
+configuration also ended in SIGNOFF PASS, since the missed PAE row is a
+stretch row. The mismatch row holds at tt as the specification asks; at
+ff_cold, 30 samples put Iq sigma over mean at 0.034 (`signoff sim` of
+iq_mc on a copy of revision 26c2014, whose circuits are these).
 
 The mismatch bench reads each cell's current as the drop across its own
 degeneration, because the extracted core renumbers its devices. That
@@ -189,7 +201,10 @@ amplitude.
 | ff_hot  | first     | +2.09 dB            | +512 mV     | 11.63 dB  | -63.5 mV      | 0.88 dB     |
 | ff_hot  | now       | -11.83 dB           | -99.6 mV    | 1.55 dB   | +7.4 mV       | 0.12 dB     |
 
-The whole CI run (`.ci/run`, 8 cores) took 836 s.
+In the sign-off of revision ab9c105 the core's configuration took 36 s on
+6 cores and the whole amplifier's 23 min 48 s on 5 cores (1037 s of
+benches and 390 s of fault runs). A model run takes about 3 minutes at tt
+on the extracted core, against about 6 minutes for the drive bench.
 
 ## 5. Set-up and use
 

@@ -605,8 +605,9 @@ schematic.
 ----------------------
 
 The board parts are lumped, with each inductor at Q 20 and each capacitor
-at Q 50 at 900 MHz (benches/board.spice). They were set once on the
-extracted core at tt with sizing/match.py and are held at every corner.
+at Q 50 at 900 MHz (benches/board.spice). They were set once with
+sizing/match.py on the extracted core, balancing S21 at ss_hot against S11
+at ss_cold and K with Q-100 inductors, and are held at every corner.
 
 ::
 

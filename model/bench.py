@@ -12,7 +12,7 @@ import numpy as np
 
 from model import budget
 from model.budget import ModelError
-from pipadrive import measure, rawfile
+from pipadrive import rawfile
 from pipadrive.measure import MeasurementError
 from pipadrive.post import only_plot, settled_phasor
 
@@ -27,6 +27,7 @@ EXTRA_DBM     = (9.0, 11.0, 13.0)
 TONE_BACKOFF  = 20.0
 KNEE_FRACTION = 0.9
 
+# A command runs outside signoff's spice folder, so it brings the same settings.
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
@@ -216,7 +217,7 @@ def small_signal(folder, temp_c):
         "input_loss_db": budget.loss_db(p_port, p_rfin),
         "core_gain_db": -budget.loss_db(p_rfin, p_drain),
         "output_loss_db": budget.loss_db(p_drain, p_load),
-        # parallel form, since the drain capacitance tunes out the choke
+        # parallel form, which sets the power the network takes at a given swing
         "drain_load_ohm": float(1.0 / np.real(i_drain / v_drain)),
         "p_avail": p_avail,
     }

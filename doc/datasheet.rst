@@ -50,9 +50,10 @@ Sixteen unit cells share one gate bus and one drain. The drain is an open
 drain, fed through a board choke that is also the shunt element of the
 output match. The replica sets the bias: a temperature-flat 50 uA reference
 current through a string of 12 res_high_po units gives the reference
-voltage, and the error amplifier drives the replica's gate, through a
-native follower and a 270 ohm feed resistor, until the replica drain sits
-the same drop below the supply across one unit (RD). The replica then
+voltage. The error amplifier drives VBIAS through a native follower, and
+VBIAS feeds the replica's gate directly and the array's gate bus through a
+270 ohm feed resistor. The loop settles when the replica drain sits the
+same drop below the supply across one unit (RD). The replica then
 carries 12 times the reference current, and the array 80 times that. The
 follower's output is decoupled by 7.3 pF, so the gate bus carries RF while
 the bias stays quiet.
@@ -211,10 +212,11 @@ and the passives' spread.
 -----------------------------
 
 Unless another run is named, every figure in this section comes from the
-whole sign-off of revision ab9c105 (`signoff run` of both configurations on a clean clone), with
-pa_core simulated from its C-only extraction (Magic) and pa_bias,
-pa_feedback and pa_enable from their schematics. The table gives each row
-of the specification at tt and at its worst corner. The drive level is
+whole sign-off of revision ab9c105 (`signoff run` of both configurations
+on a clean clone), with pa_core simulated from its C-only extraction
+(Magic) and pa_bias, pa_feedback and pa_enable from their schematics. The
+table gives each row of the specification and of the project's own
+configuration at tt and at its worst corner. The drive level is
 1 dBm available from 50 ohm, and the small-signal level -20 dBm.
 
 .. list-table::
@@ -378,8 +380,8 @@ ab9c105).
 6.1 Mismatch
 ~~~~~~~~~~~~
 
-The mismatch figures come from fixed-seed samples of the kit's mismatch
-models at tt. Each cell's current is read as the drop across its own
+The sampled figures come from fixed-seed samples of the kit's mismatch
+models, at the corner that each names. Each cell's current is read as the drop across its own
 degeneration, so the cell spread carries that resistor's mismatch as well.
 
 .. list-table::

@@ -14,7 +14,7 @@ from model import budget
 from model.budget import ModelError
 from pipadrive import rawfile
 from pipadrive.measure import MeasurementError
-from pipadrive.post import only_plot, settled_phasor
+from pipadrive.post import emit, only_plot, settled_phasor
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -282,12 +282,6 @@ def core_figures(k1, measured):
 
 
 # ---------------------------------------------------------------- main
-
-def emit(name, value):
-    if not np.isfinite(value):
-        raise ModelError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
-
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))

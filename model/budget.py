@@ -96,9 +96,6 @@ class Core:
         x = np.asarray(x, dtype=complex)
         return x * self.gain(np.abs(x) ** 2)
 
-    def compression_db(self, p):
-        return 20.0 * np.log10(np.abs(self.k1) / np.abs(self.gain(p)))
-
     def am_pm_deg(self, p):
         return np.degrees(np.angle(self.gain(p) / self.k1))
 
@@ -142,16 +139,13 @@ def compression_point(core, p_top, db=1.0, points=4000):
     levels that the core was fitted to.
     """
     grid = np.linspace(p_top / points, p_top, points)
-    fall = core.compression_db(grid)
-    reached = np.flatnonzero(fall >= db)
-    if reached.size == 0:
-        raise ModelError(f"the fitted gain never falls {db:g} dB "
-                         f"(largest fall {fall.max():.3g} dB)")
-    i = int(reached[0])
-    if i == 0:
-        raise ModelError("the fitted gain is compressed at the first grid point")
-    fraction = (db - fall[i - 1]) / (fall[i] - fall[i - 1])
-    return float(grid[i - 1] + fraction * (grid[i] - grid[i - 1]))
+    try:
+        p_in_dbm, _ = measure.compression_point(
+            dbm(grid), 20.0 * np.log10(np.abs(core.gain(grid))),
+            small_signal_gain_db=20.0 * np.log10(abs(core.k1)), db=db)
+    except MeasurementError as error:
+        raise ModelError(f"the fitted core: {error}") from error
+    return float(watts(p_in_dbm))
 
 
 def output_power(core, p):

@@ -261,12 +261,8 @@ def drive(folder):
     # printed only where the stepped levels cross it
     stress = np.array(gate_drain)[order]
     emit("gate_drain_peak_v", float(stress.max()))
-    over = np.flatnonzero(stress > GATE_DRAIN_RATING_V)
-    if over.size and over[0] > 0:
-        i = int(over[0])
-        fraction = (GATE_DRAIN_RATING_V - stress[i - 1]) / (stress[i] - stress[i - 1])
-        levels = available[order]
-        emit("rated_drive_dbm", levels[i - 1] + fraction * (levels[i] - levels[i - 1]))
+    if stress[0] < GATE_DRAIN_RATING_V <= stress.max():
+        emit("rated_drive_dbm", crossing_time(available[order], stress, GATE_DRAIN_RATING_V))
 
 
 def iq_mc(folder, cells=16):

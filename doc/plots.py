@@ -178,10 +178,7 @@ def sparameters(run):
 
 def final_iq(raw):
     with named(raw):
-        plot = post.only_plot(raw)
-        time = post.signal(plot, "time")
-        array = post.supply_current(plot, "vchoke")
-        return measure.final_value(time, array, time[-1], band=10e-6)
+        return post.array_current(post.only_plot(raw))
 
 
 def iq_temperature(run):

@@ -204,7 +204,6 @@ def small_signal(folder, temp_c):
     i_rfin = scalar(plot, "i(vin)")
     i_drain = scalar(plot, "i(vout)")
 
-    p_avail = budget.available_power(v_source)
     p_port = budget.delivered_power(v_port, (v_source - v_port) / budget.R_PORT)
     p_rfin = budget.delivered_power(v_rfin, i_rfin)
     p_drain = budget.delivered_power(v_drain, i_drain)
@@ -219,7 +218,6 @@ def small_signal(folder, temp_c):
         "output_loss_db": budget.loss_db(p_drain, p_load),
         # parallel form, which sets the power the network takes at a given swing
         "drain_load_ohm": float(1.0 / np.real(i_drain / v_drain)),
-        "p_avail": p_avail,
     }
 
     noise = only_plot(folder / "amplifier_noise.raw")

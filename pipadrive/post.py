@@ -75,6 +75,12 @@ def supply_current(plot, source):
     return -np.real(rawfile.vector(plot, f"i({source})"))
 
 
+def array_current(plot):
+    """Settled array current, drawn through the choke's supply."""
+    time = signal(plot, "time")
+    return measure.final_value(time, supply_current(plot, "vchoke"), time[-1], band=10e-6)
+
+
 def settled_phasor(time, values, t_end, db_band=0.05):
     """Fundamental over the last window, checked against the window before."""
     last = measure.phasors(time, values, F0, t_end, WINDOW, harmonics=1)
@@ -121,11 +127,10 @@ def sparam(folder):
 def idle(folder):
     plot = only_plot(folder / "idle.raw")
     time = signal(plot, "time")
-    array = supply_current(plot, "vchoke")
-    total = supply_current(plot, "vsup") + array
+    total = supply_current(plot, "vsup") + supply_current(plot, "vchoke")
 
     idd = measure.final_value(time, total, time[-1], band=10e-6)
-    iq = measure.final_value(time, array, time[-1], band=10e-6)
+    iq = array_current(plot)
     emit("idd_ma", idd * 1e3)
     emit("ratio_error_pct", (iq / (MIRROR_RATIO * IREF) - 1) * 100)
 
@@ -133,10 +138,7 @@ def idle(folder):
 def iq_temp(folder):
     currents = {}
     for temperature in IQ_TEMPERATURES:
-        plot = only_plot(folder / f"iq_temp_{temperature}.raw")
-        time = signal(plot, "time")
-        array = supply_current(plot, "vchoke")
-        currents[temperature] = measure.final_value(time, array, time[-1], band=10e-6)
+        currents[temperature] = array_current(only_plot(folder / f"iq_temp_{temperature}.raw"))
     reference = currents[25]
     departures = [abs(current / reference - 1) * 100 for current in currents.values()]
     emit("drift_pct", measure.worst(np.array(departures), "max"))
@@ -268,8 +270,7 @@ def drive(folder):
 def iq_mc(folder, cells=16):
     plot = only_plot(folder / "iq_mc.raw")
     time = signal(plot, "time")
-    array = supply_current(plot, "vchoke")
-    iq = measure.final_value(time, array, time[-1], band=10e-6)
+    iq = array_current(plot)
 
     # A cell's current is its source voltage over Rs, and Rs is alike in
     # every cell but for mismatch, so the departure from the mean is read

@@ -8,7 +8,7 @@ CORNER  ?= tt
 RUN     ?= build/signoff/pipadrive
 LABEL   ?=
 
-.PHONY: all deps test layout picture plots signoff pending benches sizing crossings iq_mc_100 $(BENCHES) clean
+.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc iq_mc_100 $(BENCHES) clean
 
 all: test signoff
 
@@ -54,6 +54,10 @@ iq_mc_100: deps layout
 # shortest benches at the crossings of the ranges, into doc/crossings.md
 crossings: deps layout
 	$(PYTHON) benches/crossings.py
+
+# small-signal benches on C-only and RC extractions, into doc/rc.md
+rc: deps layout
+	$(PYTHON) benches/rc.py
 
 # gm/ID tables at tt
 sizing:

@@ -58,18 +58,35 @@ DUMMY_FINGERS   = 2
 RG_W, RG_L      = 5.73, 3.13   # res_high_po stripe
 RG_HEAD         = 2.08
 RG_GAP          = 0.48
-RS_W, RS_L      = 4.0, 3.3     # res_generic_po stripe
-RS_HEAD         = 0.8
+RS_W, RS_L      = 4.0, 2.24    # res_generic_po stripe
+RS_ROWS         = 22           # contact rows a head
+RS_BODY_GAP     = 0.2          # contacts to body
+RS_HEAD         = RS_BODY_GAP + (RS_ROWS - 1) * 0.34 + 0.25
 RS_GAP          = 0.21
 STRIPES         = 5
 
 # ---------------------------------------------------------------- floorplan
 # Heights in um from the bottom of the diffusion.
-TAP_TOP         = (5.82, 6.11)
-TAP_BOT         = (-1.11, -0.82)
+TAP_TOP         = (6.12, 6.41)
+TAP_BOT         = (-1.41, -1.12)
 RS_TOP          = -3.2
 RS_BOTTOM       = RS_TOP - 2 * RS_HEAD - RS_L
 SOURCE_BAR      = (RS_TOP - RS_HEAD - 0.1, -1.4)
+GATE_ROWS_TOP   = (FINGER_W + 0.19,)
+GATE_ROWS_BOT   = (-0.36, -0.70)
+
+# Both finger ends: li bar, mcon rows of the pads, NPC, met2 strap.
+# The drain strips cross the top end, so it has one contact row and a
+# narrow strap to keep gate-drain capacitance down; the bottom end, crossed
+# by the source strips, has two rows.
+GATE_ENDS = (
+    {"li": (FINGER_W + 0.19, FINGER_W + 0.44), "mcon": (FINGER_W + 0.19,),
+     "npc": (FINGER_W + 0.09, FINGER_W + 0.46), "strap": (5.05, 5.55)},
+    {"li": (-0.75, -0.19), "mcon": (-0.36, -0.75),
+     "npc": (-0.80, -0.09), "strap": (-1.12, -0.06)},
+)
+UNIT_LANE       = 0.6      # gate lane width beside the unit cell
+BUS_GAP         = 2.0      # met3 of the gate bus clear of the RDRAIN riser
 RDRAIN_BAR      = (6.35, 6.85)
 DRAIN_BUS       = (7.0, 13.0)
 RG_BOTTOM       = DRAIN_BUS[1] + 7.0      # Rg kept clear of the drain bus
@@ -82,9 +99,13 @@ DIFF_X          = 1.5       # diffusion inside its column
 CELLS_HALF      = 8
 CELL_CURRENT    = 3e-3
 
-# Sheet resistance in ohm/sq, extract style ngspice of
-# $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (resist, mohm/sq)
-SHEET = {"met3": 0.047, "met4": 0.047, "met5": 0.029}
+# Sheet resistance in ohm/sq and contact resistance in ohm a cut, extract
+# style ngspice of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
+SHEET = {"poly": 48.2, "li": 12.8, "met1": 0.125, "met2": 0.125,
+         "met3": 0.047, "met4": 0.047, "met5": 0.029}
+CONTACT = {"poly": 152.0, "diff": 185.0, "mcon": 9.3, "via1": 4.5}
+RG = 50.0
+RS_SHEET = 48.2            # res_generic_po body, kit model
 
 
 def snap(value):
@@ -119,6 +140,12 @@ class Sheet:
                 y = bottom + j * step
                 self.rect(layer, x, y, x + size, y + size)
 
+    @staticmethod
+    def fit(layer, length):
+        """Cuts that cuts() places along one side of a box."""
+        size, space = CUTS[layer]
+        return int((length - size) / (size + space) + 1e-6) + 1
+
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)),
                                   layer=layer[0], texttype=LABEL[layer]))
@@ -129,34 +156,39 @@ def fet_width(fingers):
 
 
 # ---------------------------------------------------------------- transistor
-def draw_fet(sheet, x0, fingers, source_to, drain_to):
-    """Thick-oxide nfet with shared strips, gates contacted at both ends.
+def draw_fet(sheet, x0, fingers, source_to, drain_to, lane_width=0.4):
+    """Thick-oxide nfet with shared strips, gates strapped at both ends.
 
-    Source strips run down to source_to and drain strips up to drain_to;
-    the gate lane runs on met1 left of the diffusion. Returns the x spans
-    of the source strips, the drain strips and the gate lane.
+    Source strips run down to source_to and drain strips up to drain_to.
+    Every finger is contacted at both ends, and each end's li bar is tapped
+    by met1 pads between the strips that cross it, which rise on via1 to a
+    met2 strap. The gate lane, met1 and met2 left of the diffusion, joins
+    both straps. Returns the x spans of the source strips, the drain strips
+    and the gate lane.
     """
     width = fet_width(fingers)
     sheet.rect(DIFF, x0, 0, x0 + width, FINGER_W)
     sheet.rect(NSDM, x0 - 0.125, -0.125, x0 + width + 0.125, FINGER_W + 0.125)
     sheet.rect(HVNTM, x0 - 0.185, -0.185, x0 + width + 0.185, FINGER_W + 0.185)
+    lane = (x0 - 0.35 - lane_width, x0 - 0.35)
 
-    # gate fingers and their contact bars
-    for j in range(fingers):
-        gx = x0 + j * PITCH + SD_W
-        sheet.rect(POLY, gx, -0.44, gx + GATE_L, FINGER_W + 0.44)
-        for y in (FINGER_W + 0.19, -0.36):
+    # gate fingers, two contacts at each end
+    gates = [x0 + j * PITCH + SD_W for j in range(fingers)]
+    for gx in gates:
+        sheet.rect(POLY, gx, GATE_ROWS_BOT[1] - 0.08, gx + GATE_L,
+                   GATE_ROWS_TOP[0] + 0.25)
+        for y in GATE_ROWS_TOP + GATE_ROWS_BOT:
             sheet.rect(LICON, gx + 0.165, y, gx + 0.335, y + 0.17)
-    first = x0 + SD_W + 0.165
-    last = x0 + (fingers - 1) * PITCH + SD_W + 0.335
-    for y, outward in ((FINGER_W + 0.19, 0.08), (-0.36, -0.08)):
-        sheet.rect(NPC, first - 0.1, y - 0.1, last + 0.1, y + 0.27)
-        sheet.rect(LI, x0 - 0.8, y, last + 0.08, y + 0.17)
-        sheet.rect(LI, x0 - 0.8, y + outward, last + 0.08, y + 0.17 + outward)
-        sheet.rect(MCON, x0 - 0.64, y, x0 - 0.47, y + 0.17)
-    lane = (x0 - 0.75, x0 - 0.35)
+    last = gates[-1] + 0.335
+    for end in GATE_ENDS:
+        sheet.rect(NPC, gates[0] + 0.065, end["npc"][0], last + 0.1, end["npc"][1])
+        sheet.rect(LI, x0 - 0.8, end["li"][0], x0 + width - 0.06, end["li"][1])
+        for y in end["mcon"]:
+            sheet.rect(MCON, x0 - 0.64, y, x0 - 0.47, y + 0.17)
 
     # source and drain strips
+    # Each strip stops 0.17 um short of the gate pads at the end it does
+    # not leave from.
     sources, drains = [], []
     for i in range(fingers + 1):
         sx = x0 + i * PITCH
@@ -165,11 +197,35 @@ def draw_fet(sheet, x0, fingers, source_to, drain_to):
         sheet.cuts(MCON, sx + 0.06, 0.03, sx + 0.23, FINGER_W - 0.03)
         strip = (sx - 0.015, sx + 0.305)
         if i % 2 == 0:
-            sheet.rect(MET1, strip[0], source_to, strip[1], FINGER_W + 0.06)
+            sheet.rect(MET1, strip[0], source_to, strip[1], FINGER_W - 0.04)
             sources.append(strip)
         else:
-            sheet.rect(MET1, strip[0], -0.06, strip[1], drain_to)
+            sheet.rect(MET1, strip[0], 0.045, strip[1], drain_to)
             drains.append(strip)
+
+    # gate pads between the strips
+    # Each pad is as narrow as its via, midway between the strips that cross
+    # its end, and the li bar carries each contact pair 0.4 um to it. Pads
+    # reaching out over the contacts doubled the gate-drain wiring
+    # capacitance.
+    for parity, end in enumerate(GATE_ENDS):
+        pad_low, pad_high = end["li"][0] - 0.06, end["li"][1] + 0.06
+        for i in range(parity, fingers + 1, 2):
+            sx = x0 + i * PITCH
+            left = lane[1] - 0.05 if i == 0 else sx - 0.015
+            right = sx + 0.305
+            sheet.rect(MET1, left, pad_low, right, pad_high)
+            for y in end["mcon"]:
+                sheet.rect(MCON, sx + 0.06, y, sx + 0.23, y + 0.17)
+            sheet.cuts(VIA1, sx + 0.07, pad_low + 0.06, sx + 0.22, pad_high - 0.06)
+        sheet.rect(MET2, lane[0], end["strap"][0], right, end["strap"][1])
+        sheet.cuts(VIA1, lane[0] + 0.06, pad_low + 0.06, lane[1] - 0.06,
+                   pad_high - 0.06)
+
+    # gate lane
+    sheet.rect(MET1, lane[0], GATE_ENDS[1]["li"][0] - 0.06, lane[1], RG_BOTTOM + 1.0)
+    sheet.rect(MET2, lane[0], GATE_ENDS[1]["strap"][0], lane[1],
+               GATE_ENDS[0]["strap"][1])
     return sources, drains, lane
 
 
@@ -266,12 +322,15 @@ def draw_drain_tap(sheet, drains, y0, y1):
 def unit_cell():
     sheet = Sheet("core_unit")
     sources, drains, lane = draw_fet(sheet, DIFF_X, UNIT_FINGERS,
-                                     SOURCE_BAR[1] - 1.2, DRAIN_BUS[1])
+                                     SOURCE_BAR[1] - 1.2, DRAIN_BUS[1], UNIT_LANE)
     width = fet_width(UNIT_FINGERS)
 
-    # gate: lane from both bars up to the bottom heads of Rg
+    # gate: lane on met1 and met2 from both straps up to the bottom heads of Rg
     draw_rg(sheet, 0.6, STRIPES)
-    sheet.rect(MET1, lane[0], -0.42, lane[1], RG_BOTTOM + 1.0)
+    sheet.rect(MET1, lane[0], RG_BOTTOM, lane[1], RG_BOTTOM + 2.105)
+    sheet.rect(MET2, lane[0], GATE_ENDS[0]["strap"][1] - 0.5, lane[1], RG_BOTTOM + 2.0)
+    sheet.cuts(VIA1, lane[0] + 0.06, GATE_ENDS[0]["strap"][1], lane[1] - 0.06,
+               RG_BOTTOM + 1.9)
     top = RG_BOTTOM + RG_HEAD + RG_L
     span = STRIPES * RG_W + (STRIPES - 1) * RG_GAP
     sheet.cuts(VIA1, 0.7, top + 0.2, 0.6 + span - 0.1, top + 1.85)
@@ -301,7 +360,6 @@ def replica_cell():
     # gate from VBIAS through one Rg stripe
     rg_x = min(lane[0] - 0.13, -RG_W / 2)
     draw_rg(sheet, rg_x, 1)
-    sheet.rect(MET1, lane[0], -0.42, lane[1], RG_BOTTOM + 1.0)
     top = RG_BOTTOM + RG_HEAD + RG_L
     sheet.rect(MET1, rg_x + 1.0, top, rg_x + 2.0, TOP)
 
@@ -331,7 +389,8 @@ def dummy_cell():
     sheet = Sheet("core_dummy")
     width = fet_width(DUMMY_FINGERS)
     draw_fet(sheet, DIFF_X, DUMMY_FINGERS, -0.06, FINGER_W + 0.06)
-    sheet.rect(MET1, DIFF_X - 0.75, -0.42, DIFF_X + width + 1.1, FINGER_W + 0.42)
+    sheet.rect(MET1, DIFF_X - 0.75, GATE_ENDS[1]["li"][0] - 0.06, DIFF_X + width + 1.1,
+               GATE_ENDS[0]["li"][1] + 0.06)
     draw_vss_lane(sheet, DIFF_X + width + 0.5, DIFF_X + width + 1.1)
     sheet.rect(MET2, DIFF_X + width + 0.5, STRAP[0] + 0.5, DIFF_X + width + 1.1,
                STRAP[1])
@@ -349,7 +408,7 @@ def strap_drop(positions, width):
     Each segment between neighbouring cells carries the current of every
     cell outboard of it.
     """
-    conductance = sum(1 / r for r in SHEET.values())
+    conductance = sum(1 / SHEET[name] for name in ("met3", "met4", "met5"))
     sheet_ohm = 1 / conductance
     drop, inner = 0.0, 0.0
     for k, x in enumerate(positions):
@@ -357,6 +416,75 @@ def strap_drop(positions, width):
         drop += carried * sheet_ohm * (x - inner) / width
         inner = x
     return drop, sheet_ohm * positions[-1] / width
+
+
+# ---------------------------------------------------------------- hand counts
+def parallel(*values):
+    return 1 / sum(1 / v for v in values)
+
+
+def gate_count():
+    """Unit cell's gate wiring in series with Rg, in ohm.
+
+    Each finger end is its poly contacts, 0.4 um of li bar to the pad and
+    the pad's mcons, shared by the two fingers beside it.
+    """
+    fingers = UNIT_FINGERS
+    ends = []
+    for rows, end in zip((GATE_ROWS_TOP, GATE_ROWS_BOT), GATE_ENDS):
+        li = SHEET["li"] * 0.4 / (end["li"][1] - end["li"][0])
+        ends.append(CONTACT["poly"] / len(rows) + li + 2 * CONTACT["mcon"] / len(end["mcon"]))
+    span = fet_width(fingers)
+    straps = parallel(*(SHEET["met2"] * span / (e["strap"][1] - e["strap"][0]) / 3
+                        for e in GATE_ENDS))
+    lane = SHEET["met1"] / 2 * (RG_BOTTOM - GATE_ENDS[0]["strap"][1]) / UNIT_LANE
+    return {"finger ends": parallel(*ends) / fingers,
+            "finger poly": SHEET["poly"] * FINGER_W / GATE_L / 12 / fingers,
+            "straps": straps, "lane": lane}
+
+
+def source_count():
+    """Unit cell's source path from the fingers to the strap, in ohm."""
+    strips = UNIT_FINGERS // 2 + 1
+    per_strip = Sheet.fit(LICON, FINGER_W - 0.12)
+    via1 = Sheet.fit(VIA1, 1.1 - 0.085)
+    width = STRIPES * RS_W
+    head_cuts = Sheet.fit(LICON, RS_W - 0.4) * Sheet.fit(LICON, RS_HEAD - 0.12 - 0.16)
+    return {
+        "body": RS_SHEET * RS_L / width,
+        "head poly": 2 * SHEET["poly"] * RS_BODY_GAP / width,
+        "head contacts": 2 * CONTACT["poly"] / head_cuts / STRIPES,
+        "diffusion contacts": CONTACT["diff"] / per_strip / strips,
+        "strip mcons": CONTACT["mcon"] / per_strip / strips,
+        "strip met1": SHEET["met1"] * (FINGER_W / 2 + 2.0) / 0.32 / strips,
+        "strip via1": CONTACT["via1"] / via1 / strips,
+    }, head_cuts
+
+
+def gate_bus_count(length):
+    """Gate bus end to end, and in series with the array fed at its centre."""
+    width = GATE_BUS[1] - GATE_BUS[0]
+    sheet = parallel(*(SHEET[name] for name in ("met2", "met3", "met4")))
+    end_to_end = sheet * length / width
+    return end_to_end, end_to_end / 2 / 3
+
+
+def report(edge):
+    gate = gate_count()
+    source, head_cuts = source_count()
+    extra = sum(v for k, v in source.items() if k != "body")
+    body_stripe = source["body"] * STRIPES
+    heads = source["head contacts"] * STRIPES
+    print(f"unit gate: Rg {RG:.0f} ohm plus "
+          + ", ".join(f"{k} {v:.2f}" for k, v in gate.items())
+          + f" ohm, {sum(gate.values()):.2f} ohm ({100 * sum(gate.values()) / RG:.1f}% of Rg)")
+    print(f"unit source: " + ", ".join(f"{k} {v:.2f}" for k, v in source.items())
+          + f" ohm, {source['body'] + extra:.2f} ohm in all")
+    print(f"Rs heads: {head_cuts} contacts a head, {heads:.2f} ohm on a "
+          f"{body_stripe:.1f} ohm stripe ({100 * heads / body_stripe:.1f}% of the body)")
+    end_to_end, centre = gate_bus_count(2 * edge)
+    print(f"gate bus: met2+met3+met4, {end_to_end:.2f} ohm end to end, "
+          f"{centre:.2f} ohm in series with the array fed at the centre")
 
 
 def main():
@@ -397,8 +525,18 @@ def main():
             x = sign * (start + k * COLUMN + drain_mid)
             top.cuts(VIA3, x - 9.0, DRAIN_BUS[0] + 0.2, x + 9.0, DRAIN_BUS[1] - 0.2)
 
-    # gate bus on met2
+    # gate bus on met2, strapped on met3 and met4
+    # met3 is broken where RDRAIN rises through the bus at the centre.
     top.rect(MET2, -edge, GATE_BUS[0], edge, GATE_BUS[1])
+    top.rect(MET4, -edge, GATE_BUS[0], edge, GATE_BUS[1])
+    for sign in (1, -1):
+        top.rect(MET3, sign * BUS_GAP, GATE_BUS[0], sign * edge, GATE_BUS[1])
+    columns = [sign * (start + k * COLUMN + drain_mid)
+               for k in range(CELLS_HALF) for sign in (1, -1)]
+    columns += [sign * (edge - 2.0) for sign in (1, -1)]
+    for x in columns:
+        for layer in (VIA2, VIA3):
+            top.cuts(layer, x - 1.5, GATE_BUS[0] + 0.2, x + 1.5, GATE_BUS[1] - 0.2)
 
     # VSS strap, met3 to met5, with vias at every column
     top.rect(MET3, -edge, STRAP[0], edge, STRAP[1])
@@ -437,6 +575,7 @@ def main():
     print(f"pa_core: {2 * edge:.1f} x {TOP - STRAP[0]:.1f} um, written to {OUTPUT}")
     print(f"VSS strap: {width:.1f} um of met3+met4+met5, {half * 1e3:.0f} mohm a half, "
           f"end cell {drop * 1e3:.2f} mV above the centre")
+    report(edge)
 
 
 if __name__ == "__main__":

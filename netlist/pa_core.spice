@@ -21,12 +21,15 @@ xrg5   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
 xm     DRAIN g   s    VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=125 nf=25
 +      ad=18.85 as=18.85 pd=137.54 ps=137.54                  $ 3 mA at 120 uA a finger, gm/ID 4.4
 
-* source degeneration, five stripes of 40 ohm in parallel
-xrs1   s     VSS  sky130_fd_pr__res_generic_po  w=4 l=3.3     $ Rs 8 ohm, gm Rs about 0.11
-xrs2   s     VSS  sky130_fd_pr__res_generic_po  w=4 l=3.3
-xrs3   s     VSS  sky130_fd_pr__res_generic_po  w=4 l=3.3
-xrs4   s     VSS  sky130_fd_pr__res_generic_po  w=4 l=3.3
-xrs5   s     VSS  sky130_fd_pr__res_generic_po  w=4 l=3.3
+* source degeneration, five stripes of 27 ohm in parallel
+* The kit's model holds the body alone. The drawn heads, their contacts
+* and the fingers' source contacts add 2.5 ohm by the layout script's
+* count, which brings the cell's degeneration to 8 ohm.
+xrs1   s     VSS  sky130_fd_pr__res_generic_po  w=4 l=2.24    $ body 5.4 ohm, 8 ohm drawn, gm Rs about 0.11
+xrs2   s     VSS  sky130_fd_pr__res_generic_po  w=4 l=2.24
+xrs3   s     VSS  sky130_fd_pr__res_generic_po  w=4 l=2.24
+xrs4   s     VSS  sky130_fd_pr__res_generic_po  w=4 l=2.24
+xrs5   s     VSS  sky130_fd_pr__res_generic_po  w=4 l=2.24
 
 .ends pa_core_unit
 
@@ -60,7 +63,7 @@ xcell16  DRAIN GATE VSS  pa_core_unit
 xrgr   VBIAS   rg   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13   $ 250 ohm, 5 x Rg
 xmr    RDRAIN  rg   rs   VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=25 nf=5
 +      ad=4.35 as=4.35 pd=31.74 ps=31.74                           $ 0.6 mA
-xrsr   rs      VSS  sky130_fd_pr__res_generic_po  w=4 l=3.3       $ 40 ohm, 5 x Rs
+xrsr   rs      VSS  sky130_fd_pr__res_generic_po  w=4 l=2.24      $ 27 ohm body, one of the cell's stripes
 
 * edge dummies
 xdum1  VSS VSS VSS VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=10 nf=2

@@ -72,24 +72,31 @@ def write_config():
     CONFIG.write_text('\n'.join(lines))
 
 
+def read_run(text, benches, corners):
+    """Figures by (bench, corner, name), row lines and netlists of a run."""
+    figures, rows, netlists = {}, [], None
+    for line in text.splitlines():
+        match = NETLISTS.match(line)
+        if match:
+            netlists = match.group(1)
+        match = FIGURES.match(line)
+        if match and match.group(1) in benches and match.group(2) in corners:
+            for item in match.group(3).split(','):
+                key, value = item.strip().split('=')
+                figures[(match.group(1), match.group(2), key)] = float(value)
+        if ROW.match(line):
+            rows.append(line.strip())
+    return figures, rows, netlists
+
+
 def simulate(job):
     bench, corner = job
     out = BUILD / f'{bench}.{corner}'
     run = subprocess.run(['signoff', 'sim', str(CONFIG), bench, '--corner', corner,
                           '--out', str(out), '-j', '1'],
                          capture_output=True, text=True)
-    figures, rows, netlists = {}, [], None
-    for line in run.stdout.splitlines():
-        match = NETLISTS.match(line)
-        if match:
-            netlists = match.group(1)
-        match = FIGURES.match(line)
-        if match and match.group(1) == bench and match.group(2) == corner:
-            for item in match.group(3).split(','):
-                key, value = item.strip().split('=')
-                figures[key] = float(value)
-        if ROW.match(line):
-            rows.append(line.strip())
+    found, rows, netlists = read_run(run.stdout, [bench], [corner])
+    figures = {key: value for (_, _, key), value in found.items()}
     error = None
     if run.returncode != 0 or not figures:
         tail = (run.stdout + run.stderr).strip().splitlines()[-3:]

@@ -18,6 +18,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from crossings import read_run
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = Path('signoff/pipadrive.toml')
 BUILD = Path('build/rc')
@@ -28,9 +30,6 @@ CORNERS = ['tt', 'ss_hot', 'ss_cold', 'ff_cold', 'ff_hot']
 COLUMNS = [('s21_db', 'S21 dB', 0.2), ('s11_worst_db', 'S11 dB', 0.2),
            ('k_min', 'K', 0.02), ('delta_max', 'abs(delta)', 0.02)]
 
-FIGURES = re.compile(r'^(\w+) (\w+): (.*)$')
-ROW = re.compile(r'^row (\w+), (met|missed)[^:]*: (.*)$')
-NETLISTS = re.compile(r'^Not a sign-off\. (.*?); runs in')
 PARASITICS = re.compile(r'^(parasitics\s*=\s*)"c"', re.MULTILINE)
 
 
@@ -54,18 +53,7 @@ def simulate(config, benches, label, jobs):
     run = subprocess.run(['signoff', 'sim', str(config), *benches,
                           '--corner', ','.join(CORNERS), '-j', str(jobs),
                           '--out', str(out)], capture_output=True, text=True)
-    figures, rows, netlists = {}, [], None
-    for line in run.stdout.splitlines():
-        match = NETLISTS.match(line)
-        if match:
-            netlists = match.group(1)
-        match = FIGURES.match(line)
-        if match and match.group(1) in benches and match.group(2) in CORNERS:
-            for item in match.group(3).split(','):
-                key, value = item.strip().split('=')
-                figures[(match.group(1), match.group(2), key)] = float(value)
-        if ROW.match(line):
-            rows.append(line.strip())
+    figures, rows, netlists = read_run(run.stdout, benches, CORNERS)
     missing = [(bench, corner) for bench in benches for corner in CORNERS
                if not any(k[:2] == (bench, corner) for k in figures)]
     # signoff sim exits 1 on a missed row, which the report lists

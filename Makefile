@@ -7,8 +7,11 @@ BENCHES := sparam sparam_q100 loop burst step drive idle iq_temp iq_mc supply sh
 CORNER  ?= tt
 RUN     ?= build/signoff/pipadrive
 LABEL   ?=
+JOBS    ?= 3
+OTHERS  := ss_hot,ss_cold,ff_cold,ff_hot
+IREFS   := 25e-6,35e-6,50e-6
 
-.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc iq_mc_100 $(BENCHES) clean
+.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
 
 all: test signoff
 
@@ -49,7 +52,20 @@ benches: $(BENCHES)
 
 # mismatch with 100 fixed seeds, outside CI
 iq_mc_100: deps layout
-	signoff sim $(CONFIG) iq_mc --corner tt --samples 100
+	signoff sim $(CONFIG) iq_mc --corner tt --samples 100 -j $(JOBS) --out build/iq_mc_100
+
+# mismatch with 30 fixed seeds at the other corners, outside CI
+iq_mc_corners: deps layout
+	signoff sim $(CONFIG) iq_mc --corner $(OTHERS) --samples 30 -j $(JOBS) --out build/iq_mc_corners
+
+# Iq spread of each device group alone, into doc/iq_contributors.md
+iq_groups: deps layout
+	$(PYTHON) benches/iq_groups.py 30 $(JOBS)
+
+# datasheet figures of the power modes at tt, one run a value of IREF
+modes: deps layout
+	signoff sim $(CONFIG) idle iq_mc sparam drive --corner tt --at iref=$(IREFS) -j $(JOBS) --out build/modes
+	signoff sim $(CONFIG) sparam --corner $(OTHERS) --at iref=$(IREFS) -j $(JOBS) --out build/modes_corners
 
 # shortest benches at the crossings of the ranges, into doc/crossings.md
 crossings: deps layout

@@ -15,7 +15,8 @@ vsup    vdd     0       {vdd}
 vchoke  vddb    0       {vdd}
 ven     ensrc   0       {vlogic}
 ren     ensrc   en      50
-iiref   iref    0       50u
+.param  iref    = 50u
+iiref   iref    0       {iref}
 riref   iref    0       20meg
 ciref   iref    0       1p
 

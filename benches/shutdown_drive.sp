@@ -9,7 +9,8 @@ pipadrive shutdown current under 8 dBm drive
 vsup    vdd     0       {vdd}
 vchoke  vddb    0       {vdd}
 ven     en      0       0
-iiref   iref    0       50u
+.param  iref    = 50u
+iiref   iref    0       {iref}
 riref   iref    0       20meg
 ciref   iref    0       1p
 

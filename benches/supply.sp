@@ -28,7 +28,8 @@ vsup    vdd     0       dc {vdd} ac 1 pwl(0 {v_start} {t_out} {v_start} {t_out +
 vchoke  vddb    0       dc {vdd} ac 1 pwl(0 {v_start} {t_out} {v_start} {t_out + t_edge} {v_other} {t_back} {v_other} {t_back + t_edge} {v_start})
 ven     ensrc   0       {vlogic}
 ren     ensrc   en      50
-iiref   iref    0       50u
+.param  iref    = 50u
+iiref   iref    0       {iref}
 riref   iref    0       20meg
 ciref   iref    0       1p
 

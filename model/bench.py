@@ -14,7 +14,7 @@ from model import budget
 from model.budget import ModelError
 from pipadrive import rawfile
 from pipadrive.measure import MeasurementError
-from pipadrive.post import emit, only_plot, settled_phasor
+from pipadrive.post import emit, only_plot, reference_current, settled_phasor
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -47,7 +47,7 @@ def environment(name):
 def write_deck(template, folder, name, **fields):
     fields = {"HEADER": environment("SIGNOFF_HEADER"),
               "NETLIST": environment("SIGNOFF_NETLIST"),
-              "ROOT": str(ROOT), **fields}
+              "ROOT": str(ROOT), "IREF": f"{reference_current():.6g}", **fields}
     text = (DECKS / template).read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
@@ -126,7 +126,7 @@ def operating_point(folder):
     plot = only_plot(folder / "operating.raw")
     return {name: real_scalar(plot, name) for name in
             ("iq_ma", "gate_v", "vrd_v", "source_v", "tail_v",
-             "id_input", "gm_input", "gm_load", "gm_sink", "supply_v")}
+             "id_input", "gm_input", "gmb_input", "gm_load", "gm_sink", "supply_v")}
 
 
 def array_sweeps(folder, values):
@@ -168,27 +168,45 @@ def iq_error(values):
     bias = ROOT / "netlist" / "pa_bias.spice"
     core = ROOT / "netlist" / "pa_core.spice"
 
+    # replica and its degeneration
     sigma_replica = budget.sigma_vt("nfet_g5v0d10v5", *instance_size(core, "xmr"))
     sigma_replica_rs = budget.sigma_resistor("res_generic_po", *instance_size(core, "xrsr"))
-    sigma_unit = budget.sigma_resistor("res_high_po", *instance_size(bias, "xrd"))
-    sigma_ratio = sigma_unit * np.sqrt(1.0 + 1.0 / string_units(bias))
 
-    # offset at the pair's gates, the loads and branch sinks referred through
-    # the degenerated input transconductance
+    # ratio string, RD against the reference units
+    unit_ohm, sigma_unit = budget.high_po(*instance_size(bias, "xrd"))
+    sigma_ratio = budget.ratio_sigma(sigma_unit / unit_ohm, string_units(bias))
+
+    # first-stage offsets at the pair's gates, the loads and branch sinks
+    # referred through the degenerated input transconductance. The pair's
+    # bodies sit at VSS under sources near 2 V, so the body transconductance
+    # adds to the degeneration's feedback.
     r_degeneration = values["tail_v"] / values["id_input"]
-    gm_stage = values["gm_input"] / (1.0 + values["gm_input"] * r_degeneration)
-    sigma_input = budget.sigma_vt("nfet_g5v0d10v5", *instance_size(bias, "xmin"))
-    sigma_load = budget.sigma_vt("pfet_g5v0d10v5", *instance_size(bias, "xmloadm"))
-    sigma_sink = budget.sigma_vt("nfet_g5v0d10v5", *instance_size(bias, "xmcs"))
-    sigma_offset = np.sqrt(2.0) * budget.root_sum_square([
-        sigma_input,
-        values["gm_load"] / gm_stage * sigma_load,
-        values["gm_sink"] / gm_stage * sigma_sink,
-    ])
+    gm_stage = values["gm_input"] / (
+        1.0 + (values["gm_input"] + values["gmb_input"]) * r_degeneration)
+    _, sigma_degeneration = budget.high_po(*instance_size(bias, "xrdegn"))
+    offsets = {
+        "input_pair":   budget.pair_offset(
+            budget.sigma_vt("nfet_g5v0d10v5", *instance_size(bias, "xmin"))),
+        "degeneration": budget.pair_offset(values["id_input"] * sigma_degeneration),
+        "load_pair":    budget.pair_offset(
+            budget.sigma_vt("pfet_g5v0d10v5", *instance_size(bias, "xmloadm")),
+            values["gm_load"] / gm_stage),
+        "compensation": budget.pair_offset(
+            budget.sigma_vt("nfet_g5v0d10v5", *instance_size(bias, "xmcs")),
+            values["gm_sink"] / gm_stage),
+    }
 
-    terms = budget.iq_error_terms(values["array_gm_over_id"], sigma_replica,
-                                  values["source_v"], sigma_replica_rs,
-                                  sigma_ratio, sigma_offset, values["vrd_v"])
+    # unit cells
+    stripes = sum(1 for line in core.read_text().splitlines()
+                  if re.match(r"xrs\d+\s", line, re.I))
+    sigma_cell = budget.sigma_vt("nfet_g5v0d10v5", *instance_size(core, "xm"))
+    sigma_cell_rs = budget.sigma_resistor("res_generic_po", *instance_size(core, "xrs1")) \
+        / np.sqrt(stripes)
+
+    terms = budget.iq_error_terms(values["array_gm_over_id"], values["vrd_v"],
+                                  sigma_replica, values["source_v"] * sigma_replica_rs,
+                                  sigma_ratio, offsets,
+                                  (sigma_cell, values["source_v"] * sigma_cell_rs, 16))
     return terms, budget.root_sum_square(terms.values())
 
 

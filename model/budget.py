@@ -188,7 +188,8 @@ def oip3_dbm(core, p_tone, f1, f2):
 # Quiescent current error
 # ------------------------------------------------------------------
 # Mismatch coefficients of the kit's continuous models (sky130A models,
-# global mismatch parameters), as sigma times sqrt(area in um^2).
+# global mismatch parameters), as sigma times sqrt(area in um^2), and for
+# a res_high_po head as sigma times sqrt(width in um).
 
 VT_COEFFICIENT = {
     "nfet_g5v0d10v5": 8.2e-3,
@@ -199,6 +200,12 @@ RESISTOR_COEFFICIENT = {
     "res_generic_po": 12.0e-2,
 }
 
+# res_high_po body and heads at tt, as the kit's model draws them
+HIGH_PO_SHEET     = 325.0     # ohm a square of body
+HIGH_PO_HEAD      = 345.83    # ohm um, both heads of one resistor
+HIGH_PO_HEAD_COEF = 6.3e-2
+HIGH_PO_DL        = 0.247     # um of body beyond the drawn length
+
 
 def sigma_vt(kind, w, l):
     return VT_COEFFICIENT[kind] / np.sqrt(w * l)
@@ -208,23 +215,65 @@ def sigma_resistor(kind, w, l):
     return RESISTOR_COEFFICIENT[kind] / np.sqrt(w * l)
 
 
-def iq_error_terms(array_gm_over_id, sigma_vt_replica, v_replica_rs, sigma_replica_rs,
-                   sigma_ratio, sigma_offset, v_rd):
+def high_po(w, l):
+    """Resistance (ohm) and one-sigma mismatch (ohm) of a res_high_po.
+
+    The body and the heads draw apart, and at 5.73 um wide the heads'
+    share is about as large as the body's.
+    """
+    if w <= 0.0 or l <= 0.0:
+        raise ModelError("a resistor needs a width and a length above zero")
+    body = HIGH_PO_SHEET * (l + HIGH_PO_DL) / w
+    head = HIGH_PO_HEAD / w
+    sigma = np.hypot(body * sigma_resistor("res_high_po", w, l),
+                     head * HIGH_PO_HEAD_COEF / np.sqrt(w))
+    return body + head, float(sigma)
+
+
+def ratio_sigma(sigma_unit, series, parallel=1):
+    """Relative one-sigma error of a string of like units against another.
+
+    series units set the reference, parallel units the replica's drop.
+    """
+    if series < 1 or parallel < 1:
+        raise ModelError("a string needs one or more units on each side")
+    return float(sigma_unit * np.sqrt(1.0 / series + 1.0 / parallel))
+
+
+def pair_offset(sigma_each, gain=1.0):
+    """Input-referred one-sigma offset of a matched pair, referred by gain."""
+    if sigma_each < 0.0 or gain < 0.0:
+        raise ModelError("a pair's sigma and gain cannot be negative")
+    return float(np.sqrt(2.0) * gain * sigma_each)
+
+
+def iq_error_terms(array_gm_over_id, v_rd, replica, replica_rs, ratio, offsets, cells):
     """Relative one-sigma Iq errors of the bias loop, by source.
 
     The loop holds the replica's current, so a replica threshold or
     degeneration error moves the shared gate and the array current by
-    gm/ID of the array. The amplifier offset and the resistor ratio act on
-    the replica current through the drop across RD.
+    gm/ID of the array (replica in V, replica_rs as its source voltage
+    times the relative Rs error). The resistor ratio acts directly.
+    offsets holds the error amplifier's input-referred offsets (V), which
+    act through the drop across RD. cells holds the unit cell's threshold
+    error, its Rs error as a source voltage and the count, averaged over
+    the array.
     """
     if array_gm_over_id <= 0.0 or v_rd <= 0.0:
         raise ModelError("array gm/ID and the RD drop must be above zero")
-    return {
-        "replica":    array_gm_over_id * sigma_vt_replica,
-        "replica_rs": array_gm_over_id * v_replica_rs * sigma_replica_rs,
-        "ratio":      sigma_ratio,
-        "offset":     sigma_offset / v_rd,
+    sigma_vt_cell, sigma_source_cell, count = cells
+    if count < 1:
+        raise ModelError("the array needs one or more cells")
+    terms = {
+        "replica":    array_gm_over_id * replica,
+        "replica_rs": array_gm_over_id * replica_rs,
+        "ratio":      ratio,
     }
+    for name, sigma in offsets.items():
+        terms[name] = sigma / v_rd
+    terms["unit_cells"] = (array_gm_over_id * np.hypot(sigma_vt_cell, sigma_source_cell)
+                           / np.sqrt(count))
+    return terms
 
 
 def root_sum_square(values):

@@ -36,6 +36,20 @@ def run_folder():
     return Path(folder)
 
 
+def reference_current():
+    """IREF of this run: a row's iref where it sets one, else the decks' default."""
+    text = os.environ.get("SIGNOFF_IREF")
+    if text is None:
+        return IREF
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_IREF is not a number: {text!r}") from None
+    if not 1e-6 <= value <= 1e-3:
+        raise MeasurementError(f"SIGNOFF_IREF of {value:g} A is not a current in amperes")
+    return value
+
+
 def corner_value(name):
     text = os.environ.get(name)
     if text is None:
@@ -132,7 +146,7 @@ def idle(folder):
     idd = measure.final_value(time, total, time[-1], band=10e-6)
     iq = array_current(plot)
     emit("idd_ma", idd * 1e3)
-    emit("ratio_error_pct", (iq / (MIRROR_RATIO * IREF) - 1) * 100)
+    emit("ratio_error_pct", (iq / (MIRROR_RATIO * reference_current()) - 1) * 100)
 
 
 def iq_temp(folder):

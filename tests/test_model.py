@@ -145,14 +145,56 @@ def test_pelgrom_sigmas_follow_area():
         2.06e-2 / np.sqrt(5.73 * 7.5))
 
 
+def test_high_po_body_and_heads():
+    ohm, sigma = budget.high_po(5.73, 7.5)
+    body, head = 325.0 * 7.747 / 5.73, 345.83 / 5.73
+    assert ohm == pytest.approx(body + head)
+    assert sigma == pytest.approx(np.hypot(body * 2.06e-2 / np.sqrt(5.73 * 7.5),
+                                           head * 6.3e-2 / np.sqrt(5.73)))
+    # a longer unit has more body to each head, so its relative sigma falls
+    long_ohm, long_sigma = budget.high_po(5.73, 16.3)
+    assert long_sigma / long_ohm < 0.7 * sigma / ohm
+    with pytest.raises(ModelError):
+        budget.high_po(0.0, 7.5)
+
+
+def test_ratio_sigma_of_a_string():
+    assert budget.ratio_sigma(0.004, 12) == pytest.approx(0.004 * np.sqrt(13.0 / 12.0))
+    assert budget.ratio_sigma(0.004, 12, 2) == pytest.approx(0.004 * np.sqrt(7.0 / 12.0))
+    assert budget.ratio_sigma(0.004, 1) == pytest.approx(0.004 * np.sqrt(2.0))
+    with pytest.raises(ModelError):
+        budget.ratio_sigma(0.004, 0)
+
+
+def test_pair_offset_is_root_two_of_one_device():
+    assert budget.pair_offset(1e-3) == pytest.approx(1.41421e-3, rel=1e-5)
+    assert budget.pair_offset(1e-3, 3.0) == pytest.approx(4.24264e-3, rel=1e-5)
+    with pytest.raises(ModelError):
+        budget.pair_offset(1e-3, -1.0)
+
+
 def test_iq_error_terms():
-    terms = budget.iq_error_terms(4.0, 2e-3, 0.024, 0.03, 0.004, 3e-3, 0.3)
+    offsets = {"input_pair": 1.2e-3, "load_pair": 6e-3}
+    terms = budget.iq_error_terms(4.0, 0.3, 2e-3, 0.024 * 0.03, 0.004, offsets,
+                                  (1e-3, 0.0, 16))
     assert terms["replica"] == pytest.approx(8e-3)
     assert terms["replica_rs"] == pytest.approx(4.0 * 0.024 * 0.03)
     assert terms["ratio"] == pytest.approx(0.004)
-    assert terms["offset"] == pytest.approx(0.01)
+    assert terms["input_pair"] == pytest.approx(0.004)
+    assert terms["load_pair"] == pytest.approx(0.02)
+    assert terms["unit_cells"] == pytest.approx(1e-3)
     assert budget.root_sum_square(terms.values()) == pytest.approx(
-        np.sqrt(8e-3 ** 2 + 2.88e-3 ** 2 + 0.004 ** 2 + 0.01 ** 2))
+        np.sqrt(8e-3 ** 2 + 2.88e-3 ** 2 + 0.004 ** 2 + 0.004 ** 2 + 0.02 ** 2 + 1e-3 ** 2))
+
+    # a doubled RD drop halves every offset term and no other
+    doubled = budget.iq_error_terms(4.0, 0.6, 2e-3, 0.024 * 0.03, 0.004, offsets,
+                                    (1e-3, 0.0, 16))
+    assert doubled["load_pair"] == pytest.approx(0.01)
+    assert doubled["replica"] == pytest.approx(8e-3)
+    with pytest.raises(ModelError):
+        budget.iq_error_terms(4.0, 0.0, 2e-3, 0.0, 0.004, offsets, (1e-3, 0.0, 16))
+    with pytest.raises(ModelError):
+        budget.iq_error_terms(4.0, 0.3, 2e-3, 0.0, 0.004, offsets, (1e-3, 0.0, 0))
 
 
 def test_noise_figure_of_the_source_alone_is_zero():

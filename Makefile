@@ -63,8 +63,10 @@ iq_groups: deps layout
 	$(PYTHON) benches/iq_groups.py 30 $(JOBS)
 
 # datasheet figures of the power modes at tt, one run a value of IREF
+# signoff sim exits 1 when a specification row misses, as the gain and
+# output rows must below 50 uA, so make goes on to the second run.
 modes: deps layout
-	signoff sim $(CONFIG) idle iq_mc sparam drive --corner tt --at iref=$(IREFS) -j $(JOBS) --out build/modes
+	-signoff sim $(CONFIG) idle iq_mc sparam drive --corner tt --at iref=$(IREFS) -j $(JOBS) --out build/modes
 	signoff sim $(CONFIG) sparam --corner $(OTHERS) --at iref=$(IREFS) -j $(JOBS) --out build/modes_corners
 
 # shortest benches at the crossings of the ranges, into doc/crossings.md

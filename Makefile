@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIG  := signoff/pipadrive.toml
-BENCHES := sparam sparam_q100 loop burst step drive idle iq_temp iq_mc supply shutdown_drive model
+BENCHES := sparam sparam_q100 die loop burst step drive idle iq_temp iq_mc supply shutdown_drive model
 CORNER  ?= tt
 RUN     ?= build/signoff/pipadrive
 LABEL   ?=

@@ -5,28 +5,28 @@
 * series R for its Q at 900 MHz (R = 2 pi f L / Q, Q 20 unless the
 * instance sets q) and each capacitor a series R for Q 50
 * (R = 1 / (2 pi f C 50)). Values were set once on the extracted core with
-* sizing/match.py --core and are held at every corner. They balance S21 at
-* ss_hot against S11 at ss_cold and K with Q-100 inductors at ss_cold
-* rather than matching tt exactly.
+* sizing/match.py --core and are held at every corner. The die is stable on
+* its own from 100 MHz up, so they are set for the worst-case S21 with S11
+* held at every corner and crossing, and not for K.
 
 * ------------------------------------------------------------------
 * input match
 * ------------------------------------------------------------------
-* Low-pass L section. RFIN looks like a low real part in series with about
-* -j38 ohm, that is the 7.75 ohm input resistor and Cin in series with the
-* gate bus. The die is stable without this inductor's
-* loss. A high-pass section (series C, shunt L at RFIN) needed more input
-* loss for K at 1.2 GHz and ended 0.3 dB lower in S21 at ff_hot.
+* Shunt L at RFIN. RFIN looks like about 22 ohm in series with -j24 ohm,
+* the 7.75 ohm input resistor and Cin in series with the gate bus, which is
+* about 50 ohm in parallel with a capacitor, so one shunt inductor tunes it
+* out. A low-pass section (shunt C, series L to RFIN) must also transform
+* 22 ohm to 50 ohm, and its inductor took 0.8 dB at Q 20 against 0.4 dB.
 .subckt board_input P RFIN q=20
 .param f_q = 900meg
 
-* shunt C, 50 ohm side
-cin_shunt   P     n_cs   5.25p     $ sets the 50 ohm real part
-rin_shunt   n_cs  0      0.674     $ Q 50
+* DC block, 50 ohm side
+cin_series  P     n_cb   470p
+rin_series  n_cb  RFIN   0.0075    $ Q 50
 
-* series L to RFIN
-lin_series  P     n_ls   10.25n    $ cancels Cin and the gate bus, plus the transform
-rin_series  n_ls  RFIN   {6.2832 * f_q * 10.25n / q}
+* shunt L at RFIN
+lin_shunt   RFIN  n_ls   6.0n      $ tunes out the gate bus seen through Cin
+rin_shunt   n_ls  0      {6.2832 * f_q * 6.0n / q}
 
 .ends board_input
 
@@ -35,18 +35,17 @@ rin_series  n_ls  RFIN   {6.2832 * f_q * 10.25n / q}
 * ------------------------------------------------------------------
 * The choke is the shunt element of the match and also sets the load line.
 * The drain carries only about 1.5 pF of its own, so the choke does not
-* resonate it at 900 MHz, and the cells' channels see an inductive
-* 26+18j ohm at tt. A larger choke raises PAE but costs S11 at the fast,
-* high-passive crossing (Design failures, section 33). The series C is only a DC block. The feedback
-* holds the drain's own output impedance near 40 ohm, so the output is
-* already close to a conjugate match, and a step-up to 62 ohm (series C
-* of 6 to 20 pF) gained no S21 at any corner.
+* resonate it at 900 MHz, and its reactive current takes part of the
+* cells' swing. A larger choke raises PAE (Design failures, section 33).
+* The series C is only a DC block. The feedback holds the drain's own
+* output impedance near 40 ohm, so a step-up (series C of 10 to 30 pF)
+* cost S21 at every choke tried.
 .subckt board_output VDD DRAIN P q=20
 .param f_q = 900meg
 
 * choke, VDD to DRAIN
-lchoke      VDD    n_lc   6.50n    $ from match.py with the input match, 91 mV DC drop at 49 mA
-rchoke      n_lc   DRAIN  {6.2832 * f_q * 6.50n / q}
+lchoke      VDD    n_lc   7.00n    $ best worst-case S21 with the shunt-L input, 97 mV DC drop at 49 mA
+rchoke      n_lc   DRAIN  {6.2832 * f_q * 7.00n / q}
 
 * series C to the load
 cout_series DRAIN  n_co   470p     $ DC block, 0.4 ohm at 900 MHz

@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path('build/crossings')
 CONFIG = BUILD / 'pipadrive_crossings.toml'
 RESULTS = Path('doc/crossings.md')
-BENCHES = ['sparam', 'sparam_q100', 'loop', 'step', 'idle']
+BENCHES = ['sparam', 'sparam_q100', 'die', 'loop', 'step', 'idle']
 
 # ---------------------------------------------------------------- crossings
 # EN is driven from the low end of the logic supply (1.62 V) throughout,
@@ -47,6 +47,7 @@ COLUMNS = [
     ('sparam', 'delta_max', 'abs(delta)'),
     ('sparam_q100', 'k_min', 'K Q100'),
     ('sparam_q100', 'delta_max', 'abs(delta) Q100'),
+    ('die', 'k_min', 'die K'),
     ('loop', 'pm_deg', 'PM deg'),
     ('step', 'settle_ns', 'settle ns'),
     ('idle', 'idd_ma', 'IDD mA'),

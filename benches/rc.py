@@ -93,18 +93,23 @@ def report(benches, c_only, rc):
              'extracted for capacitance only (as CI signs off) and once with resistance. '
              f'Netlists as signoff reported them: C-only run "{c_netlists}", RC run '
              f'"{rc_netlists}", every other block from its extracted layout. The '
-             'difference is RC less C-only, and a star marks one over 0.2 dB or 0.02.', '']
+             'difference is RC less C-only, and a star marks one over 0.2 dB or 0.02. '
+             'A dash marks a figure that the bench does not print.', '']
     for bench in benches:
         lines += [f'## {bench}', '',
                   f'The {bench} bench gave these figures.', '',
                   '| Corner | ' + ' | '.join(f'{title} C | {title} RC | diff'
                                            for _, title, _ in COLUMNS) + ' |',
                   '|---|' + '---|---|---|' * len(COLUMNS)]
+        printed = {key for (name, _, key) in c_figures if name == bench}
         for corner in CORNERS:
             cells = []
             for key, _, bound in COLUMNS:
                 c_value = c_figures.get((bench, corner, key))
                 rc_value = rc_figures.get((bench, corner, key))
+                if key not in printed:
+                    cells += ['-'] * 3
+                    continue
                 if c_value is None or rc_value is None:
                     cells += ['not run'] * 3
                     continue

@@ -55,7 +55,7 @@ UNIT_FINGERS    = 25
 REPLICA_FINGERS = 5
 DUMMY_FINGERS   = 2
 
-RG_W, RG_L      = 5.73, 3.13   # res_high_po stripe
+RG_W, RG_L      = 5.73, 2.58   # res_high_po stripe
 RG_HEAD         = 2.08
 RG_GAP          = 0.48
 RS_W, RS_L      = 4.0, 2.24    # res_generic_po stripe
@@ -104,7 +104,7 @@ CELL_CURRENT    = 3e-3
 SHEET = {"poly": 48.2, "li": 12.8, "met1": 0.125, "met2": 0.125,
          "met3": 0.047, "met4": 0.047, "met5": 0.029}
 CONTACT = {"poly": 152.0, "diff": 185.0, "mcon": 9.3, "via1": 4.5}
-RG = 50.0
+RG = 43.8                  # five stripes at RG_L, kit model at tt
 RS_SHEET = 48.2            # res_generic_po body, kit model
 
 
@@ -475,9 +475,11 @@ def report(edge):
     extra = sum(v for k, v in source.items() if k != "body")
     body_stripe = source["body"] * STRIPES
     heads = source["head contacts"] * STRIPES
-    print(f"unit gate: Rg {RG:.0f} ohm plus "
+    wiring = sum(gate.values())
+    print(f"unit gate: Rg {RG:.1f} ohm plus "
           + ", ".join(f"{k} {v:.2f}" for k, v in gate.items())
-          + f" ohm, {sum(gate.values()):.2f} ohm ({100 * sum(gate.values()) / RG:.1f}% of Rg)")
+          + f" ohm, {wiring:.2f} ohm of wiring ({100 * wiring / RG:.1f}% of Rg), "
+          f"{RG + wiring:.1f} ohm in all")
     print(f"unit source: " + ", ".join(f"{k} {v:.2f}" for k, v in source.items())
           + f" ohm, {source['body'] + extra:.2f} ohm in all")
     print(f"Rs heads: {head_cuts} contacts a head, {heads:.2f} ohm on a "

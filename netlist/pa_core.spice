@@ -10,12 +10,14 @@
 * ------------------------------------------------------------------
 .subckt pa_core_unit DRAIN GATE VSS
 
-* gate ballast, five stripes of 250 ohm in parallel
-xrg1   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13   $ Rg 50 ohm, w Rg Ceff 0.27 at Av 11
-xrg2   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
-xrg3   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
-xrg4   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
-xrg5   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13
+* gate ballast, five stripes of 219 ohm in parallel
+* The drawn gate wiring adds 6.2 ohm by the layout script's count, which
+* brings the cell's gate resistance to 50 ohm.
+xrg1   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=2.58   $ Rg 43.8 ohm, 50 ohm drawn, w Rg Ceff 0.27 at Av 11
+xrg2   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=2.58
+xrg3   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=2.58
+xrg4   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=2.58
+xrg5   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=2.58
 
 * power device
 xm     DRAIN g   s    VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=125 nf=25
@@ -60,7 +62,7 @@ xcell16  DRAIN GATE VSS  pa_core_unit
 * Five fingers against the array's 400 give the 1:80 ratio. One ballast
 * and one degeneration stripe keep each resistor at five times the cell's
 * value with the cell's current density.
-xrgr   VBIAS   rg   VSS  sky130_fd_pr__res_high_po  w=5.73 l=3.13   $ 250 ohm, 5 x Rg
+xrgr   VBIAS   rg   VSS  sky130_fd_pr__res_high_po  w=5.73 l=2.58   $ 219 ohm, 5 x Rg
 xmr    RDRAIN  rg   rs   VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=25 nf=5
 +      ad=4.35 as=4.35 pd=31.74 ps=31.74                           $ 0.6 mA
 xrsr   rs      VSS  sky130_fd_pr__res_generic_po  w=4 l=2.24      $ 27 ohm body, one of the cell's stripes

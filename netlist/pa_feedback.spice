@@ -4,19 +4,22 @@
 
 .subckt pa_feedback DRAIN GATE VSS
 
-* Rf, two 1.1 kohm stripes in parallel
-* Rf sets the gain (about Rf / 50 - 1), and the input resistor in
-* pipadrive.spice sets K. At equal K with Q-100 board parts, 550 ohm gives
-* about 1 dB more S21 at ff_hot than 297 ohm. Above 700 ohm the return
-* levels off and the least K moves below 700 MHz.
-xrf1   DRAIN  mid  VSS  sky130_fd_pr__res_high_po  w=5.73 l=18.15   $ Rf 550 ohm, carries up to 6 mA peak
-xrf2   DRAIN  mid  VSS  sky130_fd_pr__res_high_po  w=5.73 l=18.15
+* Rf, two 950 ohm stripes in parallel
+* Rf sets the gain (about Rf / 50 - 1). Against the cells' gate-drain
+* capacitance it also sets how resistive the drain-gate feedback is, and so
+* the die's own K between 500 and 900 MHz. Lowering Rf costs about 0.07 dB
+* of S21 for each 0.01 of the die's K, against 0.11 dB for the input
+* resistor or for a larger Rg, so Rf carries the die's stability margin.
+xrf1   DRAIN  mid  VSS  sky130_fd_pr__res_high_po  w=5.73 l=15.5   $ Rf 475 ohm, carries up to 7 mA peak
+xrf2   DRAIN  mid  VSS  sky130_fd_pr__res_high_po  w=5.73 l=15.5
 
 * Cf, DC block
-* Cf keeps the pair resistive near 1 GHz (22 ohm against Rf) and is scaled
-* with 1/Rf, so the drive-step recovery through Cf and Rf stays near 4 ns.
-xcf1   mid    GATE      sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6   $ Cf 8 pF
-xcf2   mid    GATE      sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6
+* Cf keeps the pair resistive down to about 300 MHz. At 6 pF, with Rf at
+* 550 ohm, its reactance pulled the die's K at ff_cold to 0.95, and at
+* 16 pF the drive-step recovery through Cf and Rf took step settling at
+* ss_cold from 25 to 32 ns.
+xcf1   mid    GATE      sky130_fd_pr__cap_mim_m3_1  w=54.8 l=54.8   $ Cf 12 pF
+xcf2   mid    GATE      sky130_fd_pr__cap_mim_m3_1  w=54.8 l=54.8
 
 * estimated wire loads
 cwmid  mid    VSS  30f

@@ -14,7 +14,7 @@ xen    VDD VSS EN IREF A VBIAS VREF VRD VAMP VFOL              pa_enable
 * The series resistor is the die's own in-band loss, so that a low-loss
 * board cannot make the amplifier oscillate. Its spread follows Rf, so
 * it takes more gain where the gain is highest.
-xrin   RFIN  rin  sky130_fd_pr__res_generic_po w=30 l=4.83             $ 7.75 ohm, trades S21 against K at Q 100 on the extracted core
-xcin   rin   GATE sky130_fd_pr__cap_mim_m3_1 w=80 l=80                 $ 12.9 pF, series arm of the input match
+xrin   RFIN  rin  sky130_fd_pr__res_generic_po w=30 l=4.83             $ 7.75 ohm, trades S21 against the die's own K
+xcin   rin   GATE sky130_fd_pr__cap_mim_m3_1 w=112 l=112                 $ 25 pF, brings RFIN near 50 ohm in parallel form
 
 .ends pipadrive

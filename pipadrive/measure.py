@@ -401,6 +401,60 @@ def rollett(s11, s12, s21, s22):
     return k, np.abs(delta)
 
 
+def edwards_mu(s11, s12, s21, s22):
+    """Edwards-Sinsky mu at each frequency: the distance from the centre of
+    the load plane to the nearest load that makes the input unstable.
+    Above 1 at every frequency means unconditional stability."""
+    s11, s12, s21, s22 = (np.asarray(s, dtype=complex)
+                          for s in (s11, s12, s21, s22))
+    for s in (s11, s12, s21, s22):
+        if not np.all(np.isfinite(s)):
+            raise MeasurementError("S-parameters are not finite")
+    delta = s11 * s22 - s12 * s21
+    spread = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+    if np.any(spread == 0.0):
+        raise MeasurementError("mu is unbounded: S22 - delta S11* and S12 S21 are zero")
+    return (1.0 - np.abs(s11) ** 2) / spread
+
+
+def band(frequency, f_low, f_high):
+    """Mask of the sweep points from f_low to f_high, which the sweep must cover."""
+    f_low = _positive(f_low, "f_low")
+    f_high = _positive(f_high, "f_high")
+    frequency = np.asarray(frequency)
+    if np.iscomplexobj(frequency):
+        frequency = frequency.real
+    frequency = frequency.astype(float)
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise MeasurementError("frequency must be 1-D with two or more points")
+    if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0.0):
+        raise MeasurementError("frequency must be finite and rising")
+    if f_high <= f_low:
+        raise MeasurementError(f"empty band {f_low:g} to {f_high:g} Hz")
+    slack = 1e-6
+    if frequency[0] > f_low * (1 + slack) or frequency[-1] < f_high * (1 - slack):
+        raise MeasurementError(
+            f"band {f_low:g} to {f_high:g} Hz lies outside the sweep "
+            f"({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    return (frequency >= f_low * (1 - slack)) & (frequency <= f_high * (1 + slack))
+
+
+def worst_at(axis, values, kind):
+    """The largest or smallest of values and the axis point where it lies."""
+    axis = np.asarray(axis)
+    if np.iscomplexobj(axis):
+        axis = axis.real
+    axis = axis.astype(float).ravel()
+    values = np.asarray(values, dtype=float).ravel()
+    if axis.shape != values.shape:
+        raise MeasurementError("axis and values must be of one length")
+    if not np.all(np.isfinite(axis)):
+        raise MeasurementError("axis is not finite")
+    value = worst(values, kind)
+    index = int(np.argmax(values) if kind == "max" else np.argmin(values))
+    return value, float(axis[index])
+
+
 def worst(values, kind):
     """The largest (kind 'max') or smallest (kind 'min') of values."""
     values = np.asarray(values, dtype=float).ravel()

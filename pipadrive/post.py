@@ -25,6 +25,9 @@ SUPPLY_BAND = (100e3, 1e9)
 SUPPLY_STEPS = (150e-9, 450e-9)
 SUPPLY_STEP_V = 0.6
 SUPPLY_EDGES = (("5ns", "supply_5n.raw"), ("100ns", "supply_100n.raw"))
+# the die's own rows hold from 100 MHz, and below it the die relies on its drain feed
+DIE_BAND = (100e6, 6e9)
+DIE_LOW_BAND = (10e6, 100e6)
 
 
 # ---------------------------------------------------------------- helpers
@@ -122,6 +125,31 @@ def sparam(folder):
     emit("s11_worst_db", measure.worst(20 * np.log10(np.abs(band_s11)), "max"))
     emit("k_min", measure.worst(k[inside], "min"))
     emit("delta_max", measure.worst(delta[inside], "max"))
+
+
+def die(folder):
+    wide = only_plot(folder / "die_wide.raw")
+    band = only_plot(folder / "die_band.raw")
+
+    frequency = np.real(rawfile.vector(wide, "frequency"))
+    s = [sparameter(wide, f"s_{a}_{b}") for a, b in ("11", "12", "21", "22")]
+    k, delta = measure.rollett(*s)
+    mu = measure.edwards_mu(*s)
+    upper = measure.band(frequency, *DIE_BAND)
+    lower = measure.band(frequency, *DIE_LOW_BAND)
+
+    band_frequency = np.real(rawfile.vector(band, "frequency"))
+    if not band_frequency[0] <= F0 <= band_frequency[-1]:
+        raise MeasurementError("die: the band sweep does not hold 900 MHz")
+    s21_db = np.interp(F0, band_frequency, 20 * np.log10(np.abs(sparameter(band, "s_2_1"))))
+
+    k_min, f_least = measure.worst_at(frequency[upper], k[upper], "min")
+    emit("k_min", k_min)
+    emit("delta_max", measure.worst(delta[upper], "max"))
+    emit("k_min_mhz", f_least / 1e6)
+    emit("s21_db", s21_db)
+    emit("k_low", measure.worst(k[lower], "min"))
+    emit("mu_low", measure.worst(mu[lower], "min"))
 
 
 def idle(folder):
@@ -332,6 +360,7 @@ def supply(folder):
 
 BENCHES = {
     "sparam": sparam,
+    "die": die,
     "idle": idle,
     "iq_temp": iq_temp,
     "burst": burst,

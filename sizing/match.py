@@ -43,14 +43,14 @@ CELLS = ['pa_core', 'pa_bias', 'pa_feedback', 'pa_enable', 'pipadrive']
 # the Q given to each evaluation.
 
 BOARD = {
-    'c_in_shunt':   5.25e-12,
-    'l_in_series':  10.25e-9,
-    'l_choke':      6.50e-9,
+    'c_in_series':  470e-12,
+    'l_in_shunt':   6.0e-9,
+    'l_choke':      7.0e-9,
     'c_out_series': 470e-12,
 }
 
 # search steps and the margins it must keep
-STEPS = {'c_in_shunt': 0.25e-12, 'l_in_series': 0.25e-9, 'l_choke': 0.5e-9}
+STEPS = {'l_in_shunt': 0.25e-9, 'l_choke': 0.5e-9}
 S11_MAX = -11.5
 K_MIN = 1.05
 
@@ -212,12 +212,16 @@ def cascade(*stages):
 
 
 # ---------------------------------------------------------------- embedding
-# Port 1, shunt C, series L, die, shunt choke to AC ground, series C,
-# port 2. The choke's VDD end is an AC ground.
+# Port 1, series C, shunt L at RFIN, die, shunt choke to AC ground,
+# series C, port 2. The choke's VDD end is an AC ground.
+
+def board_in(frequency, board, q):
+    return [series(capacitor(frequency, board['c_in_series'])),
+            shunt(1 / inductor(frequency, board['l_in_shunt'], q))]
+
 
 def embed(frequency, s_die, board, q):
-    stages = [shunt(1 / capacitor(frequency, board['c_in_shunt'])),
-              series(inductor(frequency, board['l_in_series'], q)),
+    stages = [*board_in(frequency, board, q),
               s_to_abcd(s_die),
               shunt(1 / inductor(frequency, board['l_choke'], q)),
               series(capacitor(frequency, board['c_out_series']))]
@@ -253,6 +257,40 @@ def die_stability(die):
     return np.interp(F0, f_wide, k), k[least], f_wide[least] / 1e6
 
 
+LOW_SPOTS = (10e6, 20e6, 30e6, 50e6, 100e6)
+
+
+def die_low(die):
+    """K and mu of the die alone at the spot frequencies below 100 MHz, and
+    the least drain bound there with its frequency."""
+    (f_wide, s_wide), _ = die
+    low = f_wide <= 100e6 * 1.001
+    k, _ = rollett(s_wide)
+    mu = measure.edwards_mu(s_wide[:, 0, 0], s_wide[:, 0, 1], s_wide[:, 1, 0], s_wide[:, 1, 1])
+    spots = [int(np.argmin(np.abs(f_wide - f))) for f in LOW_SPOTS]
+    bound = drain_bound(s_wide[low])
+    least = int(np.argmin(bound))
+    return k[spots], mu[spots], bound[least], f_wide[low][least] / 1e6
+
+
+def drain_bound(s, points=3600):
+    """Largest drain impedance magnitude at each frequency for which the die
+    is stable with any passive source, from the load stability circle. Zero
+    where a short at the drain is already unstable."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    scale = np.abs(s22) ** 2 - np.abs(delta) ** 2
+    centre = np.conj(s22 - delta * np.conj(s11)) / scale
+    radius = np.abs(s12 * s21 / scale)
+    theta = np.linspace(0, 2 * np.pi, points, endpoint=False)
+    gamma = centre[:, None] + radius[:, None] * np.exp(1j * theta)[None, :]
+    z = Z0 * (1 + gamma) / (1 - gamma)
+    magnitude = np.where(np.abs(gamma) <= 1, np.abs(z), np.inf)
+    bound = magnitude.min(axis=1)
+    short = s11 - s12 * s21 / (1 + s22)
+    return np.where(np.abs(short) < 1, bound, 0.0)
+
+
 def output_match(die, board):
     """S21 against the available gain G_A = |S21|^2 / (1 - |S22|^2) of
     board input, die and choke into 50 ohm, at 900 MHz. Equal figures
@@ -261,8 +299,7 @@ def output_match(die, board):
     _, (f_band, s_band) = die
     at = np.argmin(np.abs(f_band - F0))
     frequency = f_band[at:at + 1]
-    stages = [shunt(1 / capacitor(frequency, board['c_in_shunt'])),
-              series(inductor(frequency, board['l_in_series'], 20)),
+    stages = [*board_in(frequency, board, 20),
               s_to_abcd(s_band[at:at + 1]),
               shunt(1 / inductor(frequency, board['l_choke'], 20))]
     s = abcd_to_s(cascade(*stages))[0]
@@ -327,6 +364,14 @@ def main(arguments):
         s21_db, available_db, z_out = output_match(die, BOARD)
         print(f"{name:10s} {k_f0:7.3f} {k_least:7.3f} {at:7.0f} {s21_db:8.3f} {available_db:8.3f} "
               f"{z_out.real:8.1f} {z_out.imag:+6.1f}j")
+
+    print()
+    print('die alone below 100 MHz: K and mu at ' + ', '.join(f'{f / 1e6:.0f}' for f in LOW_SPOTS)
+          + ' MHz, and the largest drain impedance that is stable with any source')
+    for name, die in dies.items():
+        k, mu, bound, at = die_low(die)
+        print(f"{name:10s} K " + ' '.join(f'{v:.3f}' for v in k) + '  mu '
+              + ' '.join(f'{v:.3f}' for v in mu) + f"  drain below {bound:.1f} ohm (at {at:.0f} MHz)")
 
     if do_search:
         best, r = search(dies, BOARD)

@@ -36,16 +36,17 @@ rin_shunt   n_ls  0      {6.2832 * f_q * 6.0n / q}
 * The choke is the shunt element of the match and also sets the load line.
 * The drain carries only about 1.5 pF of its own, so the choke does not
 * resonate it at 900 MHz, and its reactive current takes part of the
-* cells' swing. A larger choke raises PAE (Design failures, section 33).
-* The series C is only a DC block. The feedback holds the drain's own
-* output impedance near 40 ohm, so a step-up (series C of 10 to 30 pF)
-* cost S21 at every choke tried.
+* cells' swing. From 7 to 10 nH each nH raised PAE at the 1 dB point by
+* 2 to 3 points and cost up to 0.05 dB of S21 at the worst corner (Design
+* failures, section 38). The series C is only a DC block. The feedback
+* holds the drain's own output impedance near 40 ohm, so a step-up (series
+* C of 10 to 30 pF) cost S21 at every choke tried.
 .subckt board_output VDD DRAIN P q=20
 .param f_q = 900meg
 
 * choke, VDD to DRAIN
-lchoke      VDD    n_lc   7.00n    $ best worst-case S21 with the shunt-L input, 97 mV DC drop at 49 mA
-rchoke      n_lc   DRAIN  {6.2832 * f_q * 7.00n / q}
+lchoke      VDD    n_lc   8.00n    $ PAE 26.7% at tt, 111 mV DC drop at 49 mA
+rchoke      n_lc   DRAIN  {6.2832 * f_q * 8.00n / q}
 
 * series C to the load
 cout_series DRAIN  n_co   470p     $ DC block, 0.4 ohm at 900 MHz

@@ -58,8 +58,8 @@ DUMMY_FINGERS   = 2
 RG_W, RG_L      = 5.73, 2.58   # res_high_po stripe
 RG_HEAD         = 2.08
 RG_GAP          = 0.48
-RS_W, RS_L      = 4.0, 2.24    # res_generic_po stripe
-RS_ROWS         = 22           # contact rows a head
+RS_W, RS_L      = 4.0, 1.4     # res_generic_po stripe
+RS_ROWS         = 4            # contact rows a head
 RS_BODY_GAP     = 0.2          # contacts to body
 RS_HEAD         = RS_BODY_GAP + (RS_ROWS - 1) * 0.34 + 0.25
 RS_GAP          = 0.21
@@ -443,22 +443,38 @@ def gate_count():
             "straps": straps, "lane": lane}
 
 
+def rs_head():
+    """One head of one Rs stripe, in ohm, and its contact count.
+
+    Poly runs from the body to the first contact row, and each row of
+    contacts hangs on the poly between it and the next, so the head is a
+    ladder. Its far rows carry little, because a row's poly step is a fifth
+    of the row's own contact resistance.
+    """
+    columns = Sheet.fit(LICON, RS_W - 0.4)
+    rows = Sheet.fit(LICON, RS_HEAD - 0.12 - 0.16)
+    step = sum(CUTS[LICON])
+    row = CONTACT["poly"] / columns
+    ladder = row
+    for _ in range(rows - 1):
+        ladder = parallel(row, SHEET["poly"] * step / RS_W + ladder)
+    return SHEET["poly"] * RS_BODY_GAP / RS_W + ladder, columns * rows
+
+
 def source_count():
     """Unit cell's source path from the fingers to the strap, in ohm."""
     strips = UNIT_FINGERS // 2 + 1
     per_strip = Sheet.fit(LICON, FINGER_W - 0.12)
     via1 = Sheet.fit(VIA1, 1.1 - 0.085)
-    width = STRIPES * RS_W
-    head_cuts = Sheet.fit(LICON, RS_W - 0.4) * Sheet.fit(LICON, RS_HEAD - 0.12 - 0.16)
+    head, _ = rs_head()
     return {
-        "body": RS_SHEET * RS_L / width,
-        "head poly": 2 * SHEET["poly"] * RS_BODY_GAP / width,
-        "head contacts": 2 * CONTACT["poly"] / head_cuts / STRIPES,
+        "body": RS_SHEET * RS_L / (STRIPES * RS_W),
+        "heads": 2 * head / STRIPES,
         "diffusion contacts": CONTACT["diff"] / per_strip / strips,
         "strip mcons": CONTACT["mcon"] / per_strip / strips,
         "strip met1": SHEET["met1"] * (FINGER_W / 2 + 2.0) / 0.32 / strips,
         "strip via1": CONTACT["via1"] / via1 / strips,
-    }, head_cuts
+    }
 
 
 def gate_bus_count(length):
@@ -471,19 +487,18 @@ def gate_bus_count(length):
 
 def report(edge):
     gate = gate_count()
-    source, head_cuts = source_count()
-    extra = sum(v for k, v in source.items() if k != "body")
+    source = source_count()
+    head, cuts = rs_head()
     body_stripe = source["body"] * STRIPES
-    heads = source["head contacts"] * STRIPES
     wiring = sum(gate.values())
     print(f"unit gate: Rg {RG:.1f} ohm plus "
           + ", ".join(f"{k} {v:.2f}" for k, v in gate.items())
           + f" ohm, {wiring:.2f} ohm of wiring ({100 * wiring / RG:.1f}% of Rg), "
           f"{RG + wiring:.1f} ohm in all")
     print(f"unit source: " + ", ".join(f"{k} {v:.2f}" for k, v in source.items())
-          + f" ohm, {source['body'] + extra:.2f} ohm in all")
-    print(f"Rs heads: {head_cuts} contacts a head, {heads:.2f} ohm on a "
-          f"{body_stripe:.1f} ohm stripe ({100 * heads / body_stripe:.1f}% of the body)")
+          + f" ohm, {sum(source.values()):.2f} ohm in all")
+    print(f"Rs heads: {cuts} contacts, {head:.2f} ohm a head on a {body_stripe:.1f} ohm "
+          f"stripe ({100 * 2 * head / body_stripe:.0f}% of the body for both heads)")
     end_to_end, centre = gate_bus_count(2 * edge)
     print(f"gate bus: met2+met3+met4, {end_to_end:.2f} ohm end to end, "
           f"{centre:.2f} ohm in series with the array fed at the centre")

@@ -10,7 +10,10 @@ hand from the kit's model cards. The fix is in the design, and the last column
 names the bench or run that shows it. A later reading of the plan added D1 and
 D2, and the first simulations of the whole amplifier added D3. The first cut
 was then reviewed by runs on copies of it and by a reader of the revised
-plan (V1 to V9), and the drawn core added D4.
+plan (V1 to V9), and the drawn core added D4. The drawn core and the model
+were reviewed in turn by runs on copies of them and by a reader of the
+revised plan (W1 to W12). W3, W4, W5, W7 and W8 belong to the drawing of
+the other blocks and are not yet in the table.
 
 2. Findings
 -----------
@@ -151,3 +154,38 @@ The table lists each finding with its severity, the fix and the run that covers 
      - serious
      - The input resistor was cut to 7.75 ohm and the board match set once on the extracted core (failure 28).
      - sparam and sparam_q100 at every corner on the extracted core
+   * - W1
+     - Die alone (50 ohm at RFIN and DRAIN, ideal feed and block) at ss_cold: K 0.9975 at 631 MHz, below 1 from 560 to 724 MHz, and K of 0.63 to 0.68 below 50 MHz, where the die has gain through the bias feed. The stability sentences leaned on board loss.
+     - serious
+     - WONE
+     - die (k_min, delta_max) at every corner, own rows; make rc
+   * - W2
+     - Iq sigma/mean over 30 samples on the extracted core of 0.024 to 0.034 over the corners against 0.03, and a model Iq term that counted four contributors.
+     - serious
+     - One-group mismatch runs put the error amplifier's load pair first (0.0201), then the replica (0.0092) and the compensation sinks (0.0075), all acting against the RD drop. The drop is doubled to 0.6 V with Cc at 1.06 pF. The schematic's 0.0168 was one low draw of 30 samples (0.0205 over 100). The model counts every group above 0.001 (failures 35 to 37).
+     - make iq_mc_100, make iq_mc_corners, make iq_groups (doc/iq_contributors.md); the model's Iq term
+   * - W6
+     - IREF sets Iq at 960 x IREF, so it is a power-mode control, and no bench ran below 50 uA.
+     - moderate
+     - IREF is the deck parameter iref of every bench that biases the amplifier (50 uA by default). Own rows hold K, abs(delta) and phase margin at 25 uA at every corner, and the datasheet tabulates the modes.
+     - rows rollett_k_low_power, delta_low_power, bias_loop_pm_low_power; make modes
+   * - W9
+     - PAE at P1dB 22.4% against the 25% stretch row after one attempt.
+     - moderate
+     - WNINE
+     - drive (pae_pct) at tt; make crossings
+   * - W10
+     - The RC extraction of the core gave S21 of 9.61 dB worst against 12.25 dB C-only. Each cell's gate contacts hung on li bars fed from one end (about 205 ohm in series with Rg), and the source path was 12.5 ohm against 8.
+     - serious
+     - Every finger is contacted at both ends and its contact bars are tapped by met1 pads onto met2 straps (6.2 ohm of wiring a cell, and Rg cut to 43.8 ohm to hold 50 ohm). The Rs heads are counted as ladders of contact rows, and the body is sized so that the cell's drawn degeneration is 8 ohm. The layout script prints both counts. Heads under 5% of the body are out of reach (failure 44).
+     - make rc (doc/rc.md); make layout
+   * - W11
+     - The gate bus was met2 alone, 8.5 ohm end to end.
+     - moderate
+     - Strapped on met3 and met4 (met3 broken where RDRAIN rises), 1.26 ohm end to end and 0.21 ohm in series fed at the centre, by the script's count.
+     - make layout; make rc
+   * - W12
+     - At IREF 25 uA S21 is 11.3 dB at ss_hot and P1dB 11.2 dBm, so the specification's rows cannot hold, and the RD drop halves.
+     - moderate
+     - The mode is stated outside the specified conditions, with its own stability rows and figures. The RD drop is 0.3 V at 25 uA and 0.6 V at 50 uA.
+     - as W6

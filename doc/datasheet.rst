@@ -26,16 +26,16 @@ lists what changed and why.
      - 16 nfet_g5v0d10v5 unit cells of 25 fingers (5 um, L 0.5 um). The thick-oxide device is the one that takes a 3.6 V drain with a swing above 6 V, and 16 cells carry 48 mA for 13 dBm rather than 1 W.
    * - Ballast
      - 400 ohm and 30 ohm in the base, 3 ohm in the emitter
-     - 50 ohm res_high_po gate ballast and 8 ohm res_generic_po source degeneration a cell. A FET gate draws no DC current, so the gate ballast only spreads the RF drive and damps the gate bus, and the source degeneration alone evens out the cell currents.
+     - 50 ohm of gate ballast a cell (43.8 ohm of res_high_po and 6.2 ohm of drawn gate wiring) and 8 ohm of res_generic_po source degeneration. A FET gate draws no DC current, so the gate ballast only spreads the RF drive and damps the gate bus, and the source degeneration alone evens out the cell currents.
    * - Bias tracking
      - A bias transistor matched to the unit cell follows its Vbe over temperature
      - A replica of the unit cell (5 fingers against 400, 1:80) tracks the threshold voltage instead of Vbe. It sits in a resistor-ratio feedback mirror: an error amplifier holds the replica drain 0.3 V below the supply, as close to the array drain as the ratio string allows, so channel-length modulation does not break the ratio. Iq is then set by the reference current and a ratio of like resistors.
    * - Feedback pair
      - Rf 2,200 ohm and Cf 10 pF, collector to base
-     - Rf 550 ohm (res_high_po) and Cf 8 pF (cap_mim_m3_1), drain to gate. The FET cells' higher input capacitance needs more feedback current for a low-Q, real input at the gate bus, and MIM is the kit's linear capacitor.
+     - Rf 475 ohm (res_high_po) and Cf 12 pF (cap_mim_m3_1), drain to gate. The FET cells' higher input capacitance needs more feedback current for a low-Q, real input at the gate bus, and their larger gate-drain capacitance needs a more resistive feedback pair for the die to be stable on its own. MIM is the kit's linear capacitor.
    * - Stability
      - Board loss and the feedback pair
-     - A 7.75 ohm res_generic_po input resistor on the die, so that K stays above 1 with Q-100 board inductors and the die does not rely on board loss.
+     - A 7.75 ohm res_generic_po input resistor on the die and the feedback pair hold the die's own K above 1 from 100 MHz to 6 GHz between 50 ohm ports, with no board part. Below 100 MHz the die relies on its drain being fed through an inductor (section 6.2).
    * - Supply and band
      - 5 V, 900 MHz band, 1 W
      - 3.0 to 3.6 V, -40 to 85 C, 900 MHz (860 to 960 MHz for S11), at least 13 dBm at the drive level.
@@ -59,8 +59,8 @@ follower's output is decoupled by 7.3 pF, so the gate bus carries RF while
 the bias stays quiet.
 
 The feedback pair sets the gain and a real input. The input match on the
-board is a shunt capacitor and a series inductor, which resonate out Cin and
-the gate bus. When EN is low, the level shifter turns off the supply
+board is one shunt inductor at RFIN behind a DC block, which tunes out the
+gate bus seen through Cin. When EN is low, the level shifter turns off the supply
 switches of the bias block and clamps the error amplifier's output, VBIAS
 and the IREF pin to VSS, so the array is off.
 
@@ -84,7 +84,7 @@ The top cell is ``pipadrive`` in netlist/pipadrive.spice.
      - substrate and source returns
    * - RFIN
      - RF input
-     - through Rin (7.75 ohm) and Cin (12.9 pF) to the gate bus, DC-free
+     - through Rin (7.75 ohm) and Cin (25 pF) to the gate bus, DC-free
    * - DRAIN
      - RF output
      - open drain of the array
@@ -107,7 +107,7 @@ cells' peak gate-drain voltage at each level, read between the drain and
 the gate bus, and the level at which it crosses 5.5 V.
 
 The table gives the ratings. The drive figures come from the drive bench of
-the whole sign-off of revision ab9c105, on the extracted core; the voltage
+the whole sign-off of revision f1148fe, on the extracted core. The voltage
 limits are the kit's and were not simulated here.
 
 .. list-table::
@@ -119,10 +119,10 @@ limits are the kit's and were not simulated here.
      - Source
    * - Available RF input power, 50 ohm source
      - 5.5 dBm
-     - drive bench, ff_cold: the cells' gate-drain voltage reaches 5.5 V at 5.54 dBm (6.31 V at 8 dBm). At tt the limit is 7.33 dBm and at ff_hot 6.68 dBm, and the slow corners stay under 5.5 V up to 8 dBm.
+     - drive bench, ff_cold: the cells' gate-drain voltage reaches 5.5 V at 5.59 dBm (6.26 V at 8 dBm). At tt the limit is 7.39 dBm and at ff_hot 6.71 dBm, and the slow corners stay under 5.5 V up to 8 dBm.
    * - Peak drain voltage
      - 11 V
-     - kit limit for drain to source; 6.97 V at 8 dBm at ff_cold (drive bench)
+     - kit limit for drain to source; 6.90 V at 8 dBm at ff_cold (drive bench)
    * - VDD
      - 3.6 V
      - the highest supply that was simulated; the kit rates its thick-oxide devices to 5.5 V
@@ -212,12 +212,13 @@ and the passives' spread.
 -----------------------------
 
 Unless another run is named, every figure in this section comes from the
-whole sign-off of revision ab9c105 (`signoff run` of both configurations
-on a clean clone), with pa_core simulated from its C-only extraction
-(Magic) and pa_bias, pa_feedback and pa_enable from their schematics. The
-table gives each row of the specification and of the project's own
-configuration at tt and at its worst corner. The drive level is
-1 dBm available from 50 ohm, and the small-signal level -20 dBm.
+whole sign-off of revision f1148fe (`.ci/run` on a clean clone), with
+pa_core simulated from its C-only extraction (Magic) and pa_bias,
+pa_feedback and pa_enable from their schematics. The table gives each row
+of the specification and of the project's own configuration at tt and at
+its worst corner. The drive level is 1 dBm available from 50 ohm, and the
+small-signal level -20 dBm. The rows at IREF 25 uA belong to the low-power
+mode of section 6.3, which lies outside the specified conditions.
 
 .. list-table::
    :header-rows: 1
@@ -231,158 +232,250 @@ configuration at tt and at its worst corner. The drive level is
      - Bench
    * - S21 at 900 MHz
      - at least 12 dB
-     - 13.10
-     - 12.25
+     - 13.16
+     - 12.36
      - ss_hot
      - sparam
    * - S11, worst from 860 to 960 MHz
      - at most -10 dB
-     - -13.43
-     - -11.32
-     - ss_cold
+     - -15.48
+     - -12.48
+     - ff_cold
      - sparam
    * - Rollett K, least from 10 MHz to 6 GHz
      - above 1
-     - 1.197
-     - 1.167
-     - ss_cold
+     - 1.180
+     - 1.124
+     - ff_cold
      - sparam
    * - abs(delta), greatest from 10 MHz to 6 GHz
      - below 1
-     - 0.936
-     - 0.941
-     - ff_cold
+     - 0.899
+     - 0.900
+     - ss_cold
      - sparam
    * - Rollett K with Q-100 board inductors
      - above 1
-     - 1.053
-     - 1.030
-     - ss_cold
+     - 1.092
+     - 1.064
+     - ff_cold
      - sparam_q100
    * - abs(delta) with Q-100 board inductors
      - below 1
-     - 0.973
      - 0.978
-     - ff_cold
+     - 0.978
+     - ss_hot
      - sparam_q100
+   * - Rollett K of the die alone, 100 MHz to 6 GHz
+     - above 1
+     - 1.060
+     - 1.038
+     - ss_cold
+     - die
+   * - abs(delta) of the die alone, 100 MHz to 6 GHz
+     - below 1
+     - 0.403
+     - 0.457
+     - ff_cold
+     - die
    * - Bias loop phase margin
      - at least 50 deg
-     - 67.0
-     - 63.0
-     - ff_cold
+     - 85.5
+     - 80.9
+     - ff_hot
      - loop
    * - Gain after enable, -10 dBm available
      - at least 12 dB
-     - 13.07
-     - 12.23
+     - 13.14
+     - 12.34
      - ss_hot
      - burst
    * - Enable start-up, to within 0.5 dB
      - at most 1000 ns
-     - 181
-     - 216
+     - 162
+     - 183
      - ss_hot
      - burst
    * - Shutdown current, EN low, -10 dBm available
      - at most 10 uA
-     - 0.006
-     - 0.32
+     - 0.037
+     - 0.308
      - ff_hot
      - burst
    * - Settling after a drive step
      - at most 50 ns
-     - 11.5
-     - 16.4
+     - 15.8
+     - 21.4
      - ss_cold
      - step
    * - Output power at the drive level
      - at least 13 dBm
-     - 13.78
-     -
+     - 13.91
+     - 
      - tt only
      - drive
    * - Gain compression at the drive level
      - at most 1 dB
-     - 0.31
-     -
+     - 0.23
+     - 
      - tt only
      - drive
    * - Output P1dB of the transistors
      - at least 13 dBm
-     - 16.75
-     - 16.18
+     - 17.63
+     - 16.92
      - ss_hot
      - drive
    * - Idle supply current
      - at most 55 mA
-     - 50.90
-     -
+     - 52.29
+     - 
      - tt only
      - idle
    * - Iq drift from 25 C, -40 to 85 C
      - at most 6 %
-     - 0.20
-     -
+     - 0.14
+     - 
      - tt only
      - iq_temp
    * - S21 at 900 MHz, ff_hot at 3.0 V
      - at least 12 dB
-     -
-     - 12.25
+     - 
+     - 12.29
      - ff_hot, 3.0 V
      - sparam
    * - Bias loop phase margin, ff_hot at 3.0 V
      - at least 50 deg
-     -
-     - 61.1
+     - 
+     - 78.4
      - ff_hot, 3.0 V
      - loop
    * - Model output P1dB
      - at least 13 dBm
-     - 16.86
-     - 16.27
+     - 17.75
+     - 17.00
      - ss_hot
      - model
    * - Model gain against transistors at the drive level
      - at most 0.5 dB
-     - 0.08
-     -
+     - 0.03
+     - 
      - tt only
      - model
    * - OIP3 from the model, tones 1 MHz apart (stretch)
      - at least 24 dBm
-     - 27.2
-     - 27.0
-     - ss_cold
+     - 29.3
+     - 29.0
+     - ss_hot
      - model
    * - PAE at the transistors' P1dB (stretch)
      - at least 25 %
-     - 22.4
-     -
-     - tt only, missed
+     - 27.4
+     - 
+     - tt only
      - drive
+   * - Rollett K at IREF 25 uA (low-power mode)
+     - above 1
+     - 1.191
+     - 1.123
+     - ff_cold
+     - sparam
+   * - abs(delta) at IREF 25 uA (low-power mode)
+     - below 1
+     - 0.898
+     - 0.899
+     - ss_cold
+     - sparam
+   * - Bias loop phase margin at IREF 25 uA (low-power mode)
+     - at least 50 deg
+     - 79.1
+     - 76.0
+     - ff_hot
+     - loop
 
 The same run printed these figures without a limit. The bias loop crosses
-at 27.2 MHz at tt (18.4 MHz at ss_hot, 41.3 MHz at ff_cold). The IREF pin
-falls at most 14 mV below VSS while disabled. The drain peaks at 6.36 V at
-8 dBm available at tt (6.97 V at ff_cold). The replica ratio departs from
-its nominal 80 by 3.08% at tt (idle bench, ratio_error_pct). PAE at the
-transistors' P1dB reads 22.4% at ss_hot, 25.3% at ss_cold, 19.8% at ff_hot
-and 22.1% at ff_cold, outside the stretch row's corner.
+at 29.3 MHz at tt (19.4 MHz at ss_hot, 44.8 MHz at ff_cold). The IREF pin
+falls at most 14 mV below VSS while disabled. The drain peaks at 6.31 V at
+8 dBm available at tt (6.90 V at ff_cold). The replica ratio departs from
+its nominal 80 by 5.97% at tt (idle bench, ratio_error_pct), because the
+replica drain now sits 0.6 V under the array drain. PAE at the
+transistors' P1dB reads 26.5% at ss_hot, 30.5% at ss_cold, 24.5% at ff_hot
+and 27.5% at ff_cold, outside the stretch row's corner.
+
+Every figure above is on the C-only extraction of pa_core, which cannot
+see the resistance of its poly, li, contacts and buses. `make rc` at
+revision f1148fe (doc/rc.md) ran the S-parameter benches with pa_core
+extracted with resistance as well. The table gives both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - S21 C-only
+     - S21 RC
+     - S11 C-only
+     - S11 RC
+     - Die K C-only
+     - Die K RC
+   * - tt
+     - 13.16 dB
+     - 12.55 dB
+     - -15.48 dB
+     - -17.94 dB
+     - 1.060
+     - 1.076
+   * - ss_hot
+     - 12.36 dB
+     - 11.79 dB
+     - -18.70 dB
+     - -16.97 dB
+     - 1.090
+     - 1.103
+   * - ss_cold
+     - 13.83 dB
+     - 13.24 dB
+     - -14.97 dB
+     - -17.60 dB
+     - 1.038
+     - 1.049
+   * - ff_cold
+     - 13.68 dB
+     - 13.04 dB
+     - -12.48 dB
+     - -14.46 dB
+     - 1.044
+     - 1.065
+   * - ff_hot
+     - 12.39 dB
+     - 11.77 dB
+     - -15.73 dB
+     - -16.90 dB
+     - 1.095
+     - 1.117
+
+With resistance, S21 misses 12 dB at ss_hot and ff_hot (11.68 dB at ff_hot
+with 3.0 V), 0.6 dB under the C-only figure, through the degeneration's
+heads and the source contacts that only the RC netlist sees. The miss is
+listed in signoff/pending. K, abs(delta) and S11 hold with resistance at
+every corner.
 
 The shutdown row is held with -10 dBm at the input. With 8 dBm available
 and EN low, the RF swing on the clamped gate bus turns the cells on at its
 peaks, and the supply draws 0.56 mA at tt, 1.59 mA at ff_hot and 0.08 mA at
 ss_cold, with 15 dB of isolation from RFIN to the load (shutdown_drive
-bench, `signoff sim` at revision c759fbb, whose circuits are those of
-ab9c105).
+bench, `signoff sim` at revision c759fbb, with the board and circuits of
+that revision; the bench has not been run on the present circuits).
 
 6.1 Mismatch
 ~~~~~~~~~~~~
 
 The sampled figures come from fixed-seed samples of the kit's mismatch
-models, at the corner that each names. Each cell's current is read as the drop across its own
-degeneration, so the cell spread carries that resistor's mismatch as well.
+models, at the corner that each names. Each cell's current is read as the
+drop across its own degeneration, so the cell spread carries that
+resistor's mismatch as well. The 100-sample and corner runs were made at
+revision 9367a9c, whose circuits differ from f1148fe only in the
+degeneration heads.
 
 .. list-table::
    :header-rows: 1
@@ -392,68 +485,160 @@ degeneration, so the cell spread carries that resistor's mismatch as well.
      - Value
      - Run
    * - Iq sigma over mean, 30 samples (limit 0.03)
-     - 0.0278
-     - whole sign-off of ab9c105, tt
+     - 0.0151
+     - whole sign-off of f1148fe, tt
    * - Largest cell departure from the array mean, 30 samples (limit 10 %)
-     - 3.81 %
-     - whole sign-off of ab9c105, tt, sample 19
+     - 5.87 %
+     - whole sign-off of f1148fe, tt, sample 16
    * - Iq sigma over mean, 100 samples
-     - 0.0244
-     - `make iq_mc_100` at revision 529cf8a, tt
-   * - Largest cell departure, 100 samples
-     - 4.16 %
-     - `make iq_mc_100` at revision 529cf8a, tt
-   * - Iq sigma over mean, 30 samples at ff_cold
-     - 0.0340
-     - `signoff sim` of iq_mc at ff_cold on a copy of revision 26c2014
-   * - Model Iq error term, sigma over mean
-     - 0.0207
-     - model bench, whole sign-off of ab9c105, tt
+     - 0.0166
+     - `make iq_mc_100`, tt
+   * - Iq sigma over mean, 30 samples at ss_hot, ss_cold, ff_cold, ff_hot
+     - 0.0140, 0.0167, 0.0192, 0.0160
+     - `make iq_mc_corners`
+   * - Model Iq error term, tt
+     - 0.0145
+     - model bench, whole sign-off of f1148fe
+   * - Model Iq error term at ss_hot, ss_cold, ff_cold, ff_hot
+     - 0.0123, 0.0152, 0.0177, 0.0143
+     - model bench, whole sign-off of f1148fe
 
-The specification holds the mismatch at tt, where it is met. At ff_cold,
-fast and cold at 3.6 V, 30 samples put Iq sigma over mean at 0.034, over
-3 %. The circuits of revisions 529cf8a and 26c2014 are those of ab9c105.
-
-The model's Iq error term sums four sources from the kit's mismatch
-coefficients, each through its sensitivity at the operating point. It
-reads lower than the samples, 0.0207 against 0.0278 and 0.0244 at tt,
-because it leaves out the second stage and the bias mirrors of the error
-amplifier and counts only the devices named below.
+The error amplifier's offset acts against the drop across RD, so that
+drop is 0.6 V. Runs with one group of devices mismatched at a time
+(`make iq_groups`, doc/iq_contributors.md, 30 samples at tt) give the
+contributors below, before and after the drop was doubled from 0.3 V, with
+the model's term for each. The model counts every group above 0.001 and
+reads 13% under the 100-sample figure at tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 14 14 14 14
+   :widths: 40 20 20 20
 
-   * - Source (one sigma, share of Iq)
-     - tt
-     - ss_hot
-     - ff_hot
-     - ff_cold
-   * - Replica threshold, times the array's gm/ID
-     - 0.89 %
-     - 0.74 %
-     - 0.81 %
-     - 1.08 %
-   * - Replica degeneration
-     - 0.31 %
-     - 0.32 %
-     - 0.26 %
-     - 0.31 %
-   * - RD against the 12-unit string
-     - 0.33 %
-     - 0.33 %
-     - 0.33 %
-     - 0.33 %
-   * - Error amplifier offset over the drop across RD
-     - 1.81 %
-     - 1.51 %
-     - 1.93 %
-     - 2.27 %
-   * - Sum
-     - 2.07 %
-     - 1.75 %
-     - 2.14 %
-     - 2.55 %
+   * - Group, sigma over mean
+     - 0.3 V drop
+     - 0.6 V drop
+     - Model, 0.6 V
+   * - Error amplifier load pair
+     - 0.0201
+     - 0.0104
+     - 0.0093
+   * - Replica transistor
+     - 0.0092
+     - 0.0090
+     - 0.0090
+   * - Compensation sinks
+     - 0.0075
+     - 0.0039
+     - 0.0040
+   * - Ratio string (RD and Rref)
+     - 0.0050
+     - 0.0031
+     - 0.0027
+   * - Input pair
+     - 0.0041
+     - not run
+     - 0.0022
+   * - Replica Rs and Rg
+     - 0.0037
+     - not run
+     - 0.0027
+   * - Input pair degeneration
+     - 0.0025
+     - not run
+     - 0.0014
+   * - Unit cells, transistors and resistors
+     - 0.0009
+     - not run
+     - 0.0011
+   * - All devices
+     - 0.0259
+     - 0.0166 (100 samples)
+     - 0.0144
+
+6.2 Stability of the die alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The die bench puts 50 ohm ports on RFIN and DRAIN, feeds the drain through
+an ideal choke and couples it through an ideal DC block, so no board part
+adds loss. The table gives its figures on the C-only core (whole sign-off
+of revision f1148fe). The die's own K rows hold from 100 MHz to 6 GHz, and
+`make rc` gives K of at least 1.049 with resistance (doc/rc.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Corner
+     - K, least
+     - At MHz
+     - abs(delta), greatest
+     - S21 at 900 MHz
+     - K at 10 MHz
+   * - tt
+     - 1.060
+     - 676
+     - 0.403
+     - 10.88 dB
+     - 0.64
+   * - ss_hot
+     - 1.090
+     - 575
+     - 0.377
+     - 10.37 dB
+     - 0.69
+   * - ss_cold
+     - 1.038
+     - 631
+     - 0.417
+     - 11.59 dB
+     - 0.65
+   * - ff_cold
+     - 1.044
+     - 813
+     - 0.457
+     - 11.20 dB
+     - 0.63
+   * - ff_hot
+     - 1.095
+     - 741
+     - 0.390
+     - 10.13 dB
+     - 0.66
+
+Below 100 MHz, Cin and Cf open up and the gate bus is held only by the
+270 ohm bias feed, so the die keeps 7 to 9 dB of gain at 10 MHz while
+RFIN reflects almost all that reaches it, and K falls under 1. The die is then stable
+for any passive source at RFIN when its drain sees less than 17.8 ohm,
+the least over the five corners (ff_cold, at 30 MHz). The application's
+8 nH choke from a bypassed supply presents at most 5.5 ohm up to 100 MHz.
+A drain left at 50 ohm through a DC block, with no choke, is outside this
+condition. The table gives K and mu (the distance from the centre of the
+load plane to the nearest unstable load) of the die alone at ff_cold, the
+worst corner below 100 MHz (sizing/match.py on the C-only core at revision
+5195a6c, whose circuits differ from f1148fe only in the degeneration heads).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12
+
+   * - Figure at ff_cold
+     - 10 MHz
+     - 20 MHz
+     - 30 MHz
+     - 50 MHz
+     - 100 MHz
+   * - Rollett K
+     - 0.628
+     - 0.708
+     - 0.833
+     - 0.986
+     - 1.100
+   * - mu
+     - 0.673
+     - 0.703
+     - 0.815
+     - 0.983
+     - 1.133
 
 7. Link budget
 --------------
@@ -462,8 +647,8 @@ The link-budget model (the `model` bench) splits the small-signal gain into
 the input mismatch, the input network's loss, the die's power gain from
 RFIN to the drain, and the output network's loss, and fits a complex
 polynomial core to single-level transients at 3, 5 and 7 dBm available.
-Its figures below come from the whole sign-off of revision ab9c105 on the
-extracted core.
+Its figures below come from the whole sign-off of revision f1148fe on the
+C-only extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -476,98 +661,97 @@ extracted core.
      - ff_hot
      - ff_cold
    * - Input mismatch loss (dB)
-     - 0.01
-     - 0.01
+     - 0.06
      - 0.02
-     - 0.04
-     - 0.04
+     - 0.05
+     - 0.07
+     - 0.13
    * - Input network loss (dB)
-     - 1.14
-     - 1.00
-     - 1.14
-     - 1.13
-     - 1.27
+     - 0.38
+     - 0.39
+     - 0.34
+     - 0.41
+     - 0.37
    * - Die power gain, RFIN to drain (dB)
-     - 14.54
-     - 13.56
-     - 15.18
-     - 13.80
-     - 15.24
+     - 13.83
+     - 13.01
+     - 14.46
+     - 13.11
+     - 14.41
    * - Output network loss (dB)
-     - 0.29
-     - 0.29
-     - 0.29
-     - 0.29
-     - 0.29
+     - 0.23
+     - 0.23
+     - 0.23
+     - 0.23
+     - 0.23
    * - Small-signal gain, S21 (dB)
-     - 13.10
-     - 12.25
-     - 13.73
-     - 12.34
-     - 13.64
+     - 13.16
+     - 12.36
+     - 13.83
+     - 12.39
+     - 13.68
    * - Gain at the 1 dBm drive level (dB)
-     - 12.70
-     - 11.91
-     - 13.27
-     - 12.02
-     - 13.23
+     - 12.88
+     - 12.10
+     - 13.50
+     - 12.15
+     - 13.41
    * - Input P1dB, available (dBm)
-     - 4.77
-     - 5.02
-     - 4.05
-     - 5.52
-     - 4.76
+     - 5.59
+     - 5.64
+     - 4.85
+     - 6.33
+     - 5.76
    * - Output P1dB (dBm)
-     - 16.86
-     - 16.27
-     - 16.79
-     - 16.86
-     - 17.41
+     - 17.75
+     - 17.00
+     - 17.68
+     - 17.72
+     - 18.44
    * - AM-PM at P1dB (deg)
-     - 3.3
-     - 2.2
+     - 2.7
+     - 1.9
+     - 2.9
+     - 2.5
      - 3.7
-     - 2.8
-     - 4.5
    * - OIP3, tones 1 MHz apart (dBm)
-     - 27.2
-     - 27.5
-     - 27.0
-     - 27.5
-     - 27.0
+     - 29.3
+     - 29.0
+     - 29.3
+     - 29.1
+     - 29.5
    * - Class A ceiling of the swing (dBm)
-     - 18.7
-     - 17.6
+     - 18.6
+     - 17.5
      - 17.9
      - 19.4
-     - 19.7
+     - 19.8
    * - Class A ceiling of the current (dBm)
-     - 17.4
-     - 17.4
-     - 17.4
-     - 17.4
-     - 17.4
+     - 17.7
+     - 17.8
+     - 17.8
+     - 17.7
+     - 17.7
    * - Noise figure (dB)
-     - 4.62
-     - 4.94
-     - 4.62
-     - 4.65
-     - 4.42
+     - 4.18
+     - 4.55
+     - 4.18
+     - 4.22
+     - 3.95
    * - Output noise density (dBm/Hz)
-     - -156.1
-     - -155.9
-     - -156.6
-     - -156.1
+     - -156.5
+     - -156.2
      - -156.9
+     - -156.4
+     - -157.3
 
 The transistor run at the drive level, which the fit never used, gave
-12.78 dB at tt against the model's 12.70 dB (gain error 0.08 dB), and the
-fit's largest residual over its levels was 0.05 dB at any corner. The model
-P1dB lies 0.1 dB above the drive bench's own 1 dB point at tt (16.75 dBm),
+12.91 dB at tt against the model's 12.88 dB (gain error 0.03 dB). The model
+P1dB lies 0.1 dB above the drive bench's own 1 dB point at tt (17.63 dBm),
 because the fit holds the AC small-signal gain while the drive bench takes
 its reference from a -20 dBm transient. The swing ceiling is set by the
-knee of the array's output curve at twice the idle current (0.52 to 0.64 V)
-and the drain load in parallel form (46.8 ohm), the current ceiling by the
+knee of the array's output curve at twice the idle current (0.6 V at tt)
+and the drain load in parallel form (47.4 ohm at tt), the current ceiling by the
 idle array current. The polynomial core is memoryless, so the tone spacing
 only places the products. The noise figure includes the 50 ohm load's own
 noise referred to the input. In the same runs a lone res_high_po and a lone
@@ -583,7 +767,7 @@ levels.
 -----------------
 
 The plots are drawn by doc/plots.py (`make plots`) from the whole sign-off
-of revision ab9c105, with pa_core extracted and the other blocks
+of revision f1148fe, with pa_core extracted (C-only) and the other blocks
 schematic.
 
 .. figure:: gain_pae.png
@@ -608,16 +792,17 @@ schematic.
 
 The board parts are lumped, with each inductor at Q 20 and each capacitor
 at Q 50 at 900 MHz (benches/board.spice). They were set once with
-sizing/match.py on the extracted core, balancing S21 at ss_hot against S11
-at ss_cold and K with Q-100 inductors, and are held at every corner.
+sizing/match.py on the extracted core for the worst-case S21 with S11 held
+at every corner and crossing, and are held at every corner. The die is
+stable on its own from 100 MHz up, so the board is not needed for K.
 
 ::
 
-   50 ohm ──┬── 10.25 nH ── RFIN   DRAIN ──┬── 470 pF ── 50 ohm
-            │                                │
-          5.25 pF                         6.5 nH
-            │                                │
-           VSS                              VDD
+   50 ohm ── 470 pF ──┬── RFIN   DRAIN ──┬── 470 pF ── 50 ohm
+                      │                  │
+                    6.0 nH             8.0 nH
+                      │                  │
+                     VSS                VDD
 
 The table lists the values.
 
@@ -628,15 +813,15 @@ The table lists the values.
    * - Part
      - Value
      - Role
-   * - Shunt capacitor at the source
-     - 5.25 pF
-     - sets the 50 ohm real part of the input
-   * - Series inductor to RFIN
-     - 10.25 nH
-     - cancels Cin and the gate bus and completes the transform
+   * - Series capacitor at the source
+     - 470 pF
+     - DC block
+   * - Shunt inductor at RFIN
+     - 6.0 nH
+     - tunes out the gate bus seen through Cin, which leaves RFIN near 50 ohm
    * - Choke, VDD to DRAIN
-     - 6.5 nH
-     - feeds the array and is the shunt element of the output match, 91 mV DC drop at 49 mA
+     - 8.0 nH
+     - feeds the array, is the shunt element of the output match and sets the load line, 111 mV DC drop at 49 mA
    * - Series capacitor to the load
      - 470 pF
      - DC block
@@ -645,9 +830,11 @@ The table lists the values.
      - temperature-flat sink from the SoC
 
 The feedback holds the drain's own output impedance near 40 ohm, so the
-output is close to a conjugate match without a step-up. A larger choke
-raises PAE (24.3% at 7 nH) at the cost of S11 margin at the fast,
-high-passive crossing, and is not used.
+output is close to a conjugate match without a step-up. The choke trades
+PAE against S21: 7 nH gives 23.9% at the 1 dB point, 8 nH 26.7% and 10 nH
+30.5%, with the worst S21 at 12.21, 12.18 and 12.08 dB (Design failures,
+section 43). The choke's supply end must be bypassed to VSS, since the die
+relies on the choke below 100 MHz (section 6.2).
 
 10. Conditions of the figures
 -----------------------------
@@ -668,6 +855,8 @@ each figure.
      - AC S-parameters, 10 MHz to 6 GHz for K and abs(delta), 860 to 960 MHz for S11, S21 at 900 MHz; board inductors at Q 20
    * - sparam_q100
      - as sparam with the board inductors at Q 100
+   * - die
+     - AC S-parameters of the die alone between 50 ohm ports at RFIN and DRAIN, 10 MHz to 6 GHz, drain fed through an ideal 1 H choke and coupled through an ideal 1 F capacitor; K and abs(delta) held from 100 MHz
    * - loop
      - loop gain of the bias loop at VBIAS by voltage and current injection at one cut (Middlebrook's general method), phase margin at the crossing
    * - burst
@@ -690,13 +879,18 @@ each figure.
 11. Layout
 ----------
 
-pa_core is drawn by layout/pa_core.py and measures 531 by 72.4 um
-(38470 um2). The sixteen cells sit in one row of two mirrored halves, with
+pa_core is drawn by layout/pa_core.py and measures 531 by 71.2 um
+(37816 um2). The sixteen cells sit in one row of two mirrored halves, with
 the replica at the centroid and dummies at the ends, and their sources
-return onto a 30 um strap of met3 to met5. In the sign-off of revision
-ab9c105 the core had zero DRC errors in Magic and KLayout, matched its
-schematic in netgen, and held S21 at every corner on its own (worst 12.25
-dB at ss_hot); a replica drawn with the cell's 25 fingers fails LVS as it
+return onto a 30 um strap of met3 to met5. Every gate finger is contacted
+at both ends and strapped in metal, and the gate bus is met2 strapped on
+met3 and met4. By the layout script's count each cell has 50 ohm of gate
+resistance (43.8 ohm of res_high_po and 6.2 ohm of wiring) and 8.0 ohm of
+source degeneration (a 3.4 ohm res_generic_po body, 3.4 ohm of heads and
+1.3 ohm of source contacts and strips). In the sign-off of revision f1148fe
+the core had zero DRC errors in Magic and KLayout, matched its schematic in
+netgen, and held S21 at every corner on its own (worst 12.36 dB at
+ss_hot); a replica drawn with the cell's 25 fingers fails LVS as it
 should. The other blocks are not drawn.
 
 .. figure:: pa_core_layout.png

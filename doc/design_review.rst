@@ -157,7 +157,7 @@ The table lists each finding with its severity, the fix and the run that covers 
    * - W1
      - Die alone (50 ohm at RFIN and DRAIN, ideal feed and block) at ss_cold: K 0.9975 at 631 MHz, below 1 from 560 to 724 MHz, and K of 0.63 to 0.68 below 50 MHz, where the die has gain through the bias feed. The stability sentences leaned on board loss.
      - serious
-     - WONE
+     - The cells' gate-drain capacitance carries more drain-gate feedback than Rf near 700 MHz (failure 41). Rf is cut to 475 ohm, the cheapest lever in S21 for each 0.01 of K, with Cf at 12 pF, and Rg to 43.8 ohm so that the drawn wiring holds 50 ohm. The die's K is at least 1.038 on the C-only core and 1.049 on the RC core. Below 100 MHz the datasheet states the condition under which the die is stable, a drain impedance under 17.8 ohm, which the board choke meets.
      - die (k_min, delta_max) at every corner, own rows; make rc
    * - W2
      - Iq sigma/mean over 30 samples on the extracted core of 0.024 to 0.034 over the corners against 0.03, and a model Iq term that counted four contributors.
@@ -172,7 +172,7 @@ The table lists each finding with its severity, the fix and the run that covers 
    * - W9
      - PAE at P1dB 22.4% against the 25% stretch row after one attempt.
      - moderate
-     - WNINE
+     - Two more attempts at the choke's reactive current (failure 43): 8 nH gave 26.7% at tt and 10 nH 30.5% with 0.08 dB of S21 margin. The 8 nH choke is kept, with a shunt 6 nH inductor at RFIN behind Cin of 25 pF (failure 42).
      - drive (pae_pct) at tt; make crossings
    * - W10
      - The RC extraction of the core gave S21 of 9.61 dB worst against 12.25 dB C-only. Each cell's gate contacts hung on li bars fed from one end (about 205 ohm in series with Rg), and the source path was 12.5 ohm against 8.

@@ -6,9 +6,10 @@ lumped choke and output match on the board. Their bias comes from a replica of
 the unit cell in a resistor-ratio feedback mirror, so the quiescent current is
 set by IREF and a resistor ratio rather than by the threshold voltage. A
 drain-gate Rf-Cf pair gives shunt feedback that sets the gain and a real
-input, a small series resistor at RFIN keeps the die stable without help
-from board loss, and an enable block shuts everything off from a 1.8 V logic
-input.
+input. With a small series resistor at RFIN, the pair keeps the die stable
+on its own between 50 ohm ports from 100 MHz to 6 GHz, and below 100 MHz
+with its drain fed through the board choke. An enable block shuts
+everything off from a 1.8 V logic input.
 
 The architecture is a CMOS port of the active-biased HBT driver in "Highly
 Linear 1 W Power Amplifier MMIC for the 900 MHz Band Using InGaP/GaAs HBT"
@@ -40,7 +41,7 @@ The top cell is `pipadrive` in netlist/pipadrive.spice.
 | VSS   | ground    | substrate and source returns                                                                  |
 | RFIN  | RF input  | through Rin and Cin to the gate bus, DC-free                                                  |
 | DRAIN | RF output | open drain of the array                                                                       |
-| IREF  | analog in | 50 uA temperature-flat sink from the SoC; the pin sits at 0.70 to 0.80 V while enabled, at VSS while disabled |
+| IREF  | analog in | 50 uA temperature-flat sink from the SoC, which sets Iq at 960 x IREF; the pin sits at 0.70 to 0.80 V while enabled, at VSS while disabled |
 | EN    | logic in  | high enables, 1.8 V logic (VIH 1.2 V) up to VDD                                               |
 
 Note that the IREF pin no longer sits 0.3 V below VDD. It hangs from a native
@@ -55,17 +56,18 @@ reason for each size beside the device.
 
 | Cell        | Contents                                                                                                                                                                                                  |
 |-------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| pa_core     | 16 unit cells of 25 fingers (5 um, L 0.5 um) with 50 ohm res_high_po gate ballast and 8 ohm res_generic_po degeneration, the replica (5 fingers, ballast and degeneration 5 times a cell's), edge dummies |
-| pa_bias     | res_high_po ratio string (Rref 12 units, RD 1 unit) with a native common-gate device between the string and the IREF pin, two-stage error amplifier with cascode (indirect) Miller compensation, native source follower with a 0.5 mA sink, Cdec, Rfeed |
-| pa_feedback | Rf 550 ohm (res_high_po) in series with Cf 8 pF (cap_mim_m3_1), DRAIN to GATE                                                                                                                            |
+| pa_core     | 16 unit cells of 25 fingers (5 um, L 0.5 um) with 43.8 ohm res_high_po gate ballast (50 ohm with the drawn gate wiring) and 8 ohm res_generic_po degeneration, the replica (5 fingers, ballast and degeneration 5 times a cell's), edge dummies |
+| pa_bias     | res_high_po ratio string of 5.73 by 16.3 um units (Rref 12 units, RD 1 unit, 0.6 V on RD) with a native common-gate device between the string and the IREF pin, two-stage error amplifier with cascode (indirect) Miller compensation of 1.06 pF, native source follower with a 0.5 mA sink, Cdec, Rfeed |
+| pa_feedback | Rf 475 ohm (res_high_po) in series with Cf 12 pF (cap_mim_m3_1), DRAIN to GATE                                                                                                                           |
 | pa_enable   | EN level shifter, 3.3 V inverters, clamps of A, VBIAS and IREF to VSS, supply switches                                                                                                                    |
 
-The top level adds Rin (7.75 ohm, res_generic_po) and Cin (12.9 pF,
+The top level adds Rin (7.75 ohm, res_generic_po) and Cin (25 pF,
 cap_mim_m3_1) in series between RFIN and the gate bus. Rin is the die's own
-in-band loss, so that the amplifier stays stable with low-loss board
-inductors. The board networks (input match, choke and output match, Q 20
-inductors and Q 50 capacitors) are in benches/board.spice, with the inductor
-Q as a parameter. The board values were set once on the extracted core with
+in-band loss, and with Rf it keeps the die stable on its own from 100 MHz to
+6 GHz between 50 ohm ports. The board networks (a shunt inductor at RFIN
+behind a DC block, the choke and output DC block, Q 20 inductors and Q 50
+capacitors) are in benches/board.spice, with the inductor Q as a
+parameter. The board values were set once on the extracted core with
 sizing/match.py, which embeds the die's two-port at each corner in the board,
 and are held at every corner. The gm/ID tables behind the sizes are printed by
 `make sizing`.
@@ -74,12 +76,29 @@ pa_core is drawn by layout/pa_core.py (gdstk) and built into
 build/gds/pa_core.gds by `make layout`. The sixteen cells sit in one row of
 two mirrored halves, with the replica at the centroid and a two-finger dummy
 at each end. Each cell has its five Rg stripes above it and its five Rs
-stripes below it, and gate fingers are contacted at both ends. The sources
-return through Rs onto a 30 um VSS strap of met3, met4 and met5 (103 mohm a
-half), which leaves the end cell 1.32 mV above the centre by the script's own
-calculation. Each cell's source node carries a label with its schematic name,
-so benches can probe it on the extracted core. The core measures 531 by
-72.4 um. doc/pa_core_layout.png is written by `make picture`.
+stripes below it. Every gate finger is contacted at both ends, and each
+end's contact bar is tapped between the strips by met1 pads that rise to a
+met2 strap. The drain end has one contact row, narrow pads and a 0.5 um
+strap, because the drain strips cross it. Each Rs head carries four rows of
+contacts. The sources return through Rs onto a 30 um VSS strap of met3,
+met4 and met5 (103 mohm a half), which leaves the end cell 1.32 mV above
+the centre, and the gate bus is met2 strapped on met3 and met4. Each cell's
+source node carries a label with its schematic name, so benches can probe it
+on the extracted core. The core measures 531 by 71.2 um.
+doc/pa_core_layout.png is written by `make picture`.
+
+CI extracts capacitance only, which cannot see poly, li, contact or bus
+resistance, so the script prints its own count of them, given in the table
+below. A res_generic_po head is a ladder of contact rows on 48.2 ohm poly
+and cannot fall below about 39 ohm um over the stripe's width, so the body
+is sized for a drawn degeneration of 8 ohm with the heads counted in.
+`make rc` runs the S-parameter benches with pa_core extracted both ways.
+
+| Path, a unit cell | Parts (ohm)                                                                   | Total      |
+|-------------------|-------------------------------------------------------------------------------|------------|
+| Gate              | Rg 43.8, finger ends 2.53, finger poly 1.61, straps 0.54, lane 1.51           | 50.0 ohm   |
+| Source            | body 3.37, heads 3.35, diffusion contacts 1.02, strips and vias 0.31          | 8.04 ohm   |
+| Gate bus          | met2, met3 and met4, 1.26 ohm end to end                                      | 0.21 ohm fed at the centre |
 
 ![pa_core layout](doc/pa_core_layout.png)
 
@@ -99,112 +118,104 @@ noise. doc/datasheet.rst holds the figures.
 
 ## 4. Results
 
-Every figure in this table comes from the whole sign-off (`signoff run` of
-both configurations) on a clean clone of revision ab9c105, over the five
-corners of the locked limits and 30 fixed-seed mismatch samples. pa_core is
-simulated from its C-only extraction (Magic), and pa_bias, pa_feedback and
-pa_enable from their schematics, which is why signoff words each status as
-"met on the schematic". Every row is met, and the PAE stretch row is
-missed. doc/datasheet.rst gives the figures in full, with the model's link
-budget and the plots.
+Every figure in this table comes from the whole sign-off (`.ci/run`, which
+runs `signoff run` of both configurations) on a clean clone of revision
+f1148fe, over the five corners of the locked limits and 30 fixed-seed
+mismatch samples. pa_core is simulated from its C-only extraction (Magic),
+and pa_bias, pa_feedback and pa_enable from their schematics, which is why
+signoff words each status as "met on the schematic". Every row is met, and
+both stretch rows are met. doc/datasheet.rst gives the figures in full,
+with the model's link budget and the plots.
 
 | Figure                                   | Limit           | tt     | Worst  | At                  |
 |------------------------------------------|-----------------|--------|--------|---------------------|
-| sparam.s21_db                            | at least 12 dB  | 13.10  | 12.25  | ss_hot              |
-| sparam.s11_worst_db                      | at most -10 dB  | -13.43 | -11.32 | ss_cold             |
-| sparam.k_min                             | above 1         | 1.197  | 1.167  | ss_cold             |
-| sparam.delta_max                         | below 1         | 0.936  | 0.941  | ff_cold             |
-| loop.pm_deg                              | at least 50 deg | 67.0   | 63.0   | ff_cold             |
-| burst.gain_db                            | at least 12 dB  | 13.07  | 12.23  | ss_hot              |
-| burst.startup_ns                         | at most 1000 ns | 181    | 216    | ss_hot              |
-| burst.ioff_ua                            | at most 10 uA   | 0.006  | 0.32   | ff_hot              |
-| step.settle_ns                           | at most 50 ns   | 11.5   | 16.4   | ss_cold             |
-| drive.pout_dbm                           | at least 13 dBm | 13.78  |        | tt only             |
-| drive.compression_db                     | at most 1 dB    | 0.31   |        | tt only             |
-| idle.idd_ma                              | at most 55 mA   | 50.90  |        | tt only             |
-| iq_temp.drift_pct                        | at most 6 %     | 0.20   |        | tt only             |
-| iq_mc.iq_ma, sigma/mean                  | at most 0.03    | 0.0278 |        | tt, 30 samples      |
-| iq_mc.cell_dev_pct                       | at most 10 %    |        | 3.81   | tt, sample 19       |
-| drive.p1db_out_dbm (own row)             | at least 13 dBm | 16.75  | 16.18  | ss_hot              |
-| sparam_q100.k_min (own row)              | above 1         | 1.053  | 1.031  | ss_cold             |
-| sparam_q100.delta_max (own row)          | below 1         | 0.973  | 0.978  | ff_cold             |
-| sparam.s21_db at 3.0 V (own row)         | at least 12 dB  |        | 12.25  | ff_hot at 3.0 V     |
-| loop.pm_deg at 3.0 V (own row)           | at least 50 deg |        | 61.1   | ff_hot at 3.0 V     |
-| model.p1db_dbm                           | at least 13 dBm | 16.86  | 16.27  | ss_hot              |
-| model.gain_error_db                      | at most 0.5 dB  | 0.08   |        | tt only             |
-| model.oip3_dbm (stretch)                 | at least 24 dBm | 27.2   | 27.0   | ss_cold             |
-| drive.pae_pct (stretch)                  | at least 25 %   | 22.4   |        | tt only, missed     |
+| sparam.s21_db                            | at least 12 dB  | 13.16 | 12.36 | ss_hot |
+| sparam.s11_worst_db                      | at most -10 dB  | -15.48 | -12.48 | ff_cold |
+| sparam.k_min                             | above 1         | 1.180 | 1.124 | ff_cold |
+| sparam.delta_max                         | below 1         | 0.899 | 0.900 | ss_cold |
+| die.k_min (own row)                      | above 1         | 1.060 | 1.038 | ss_cold |
+| die.delta_max (own row)                  | below 1         | 0.403 | 0.457 | ff_cold |
+| loop.pm_deg                              | at least 50 deg | 85.5 | 80.9 | ff_hot |
+| burst.gain_db                            | at least 12 dB  | 13.14 | 12.34 | ss_hot |
+| burst.startup_ns                         | at most 1000 ns | 162 | 183 | ss_hot |
+| burst.ioff_ua                            | at most 10 uA   | 0.04 | 0.31 | ff_hot |
+| step.settle_ns                           | at most 50 ns   | 15.8 | 21.4 | ss_cold |
+| drive.pout_dbm                           | at least 13 dBm | 13.91 | | tt only |
+| drive.compression_db                     | at most 1 dB    | 0.23 | | tt only |
+| idle.idd_ma                              | at most 55 mA   | 52.29 | | tt only |
+| iq_temp.drift_pct                        | at most 6 %     | 0.14 | | tt only |
+| iq_mc.iq_ma, sigma/mean                  | at most 0.03    | 0.0151 | | tt, 30 samples |
+| iq_mc.cell_dev_pct                       | at most 10 %    | | 5.87 | tt, sample 16 |
+| drive.p1db_out_dbm (own row)             | at least 13 dBm | 17.63 | 16.92 | ss_hot |
+| sparam_q100.k_min (own row)              | above 1         | 1.092 | 1.064 | ff_cold |
+| sparam_q100.delta_max (own row)          | below 1         | 0.978 | 0.978 | ss_hot |
+| sparam.s21_db at 3.0 V (own row)         | at least 12 dB  |  | 12.29 | ff_hot, 3.0 V |
+| loop.pm_deg at 3.0 V (own row)           | at least 50 deg |  | 78.4 | ff_hot, 3.0 V |
+| sparam.k_min at 25 uA (own row)          | above 1         | 1.191 | 1.123 | ff_cold |
+| sparam.delta_max at 25 uA (own row)      | below 1         | 0.898 | 0.899 | ss_cold |
+| loop.pm_deg at 25 uA (own row)           | at least 50 deg | 79.1 | 76.0 | ff_hot |
+| model.p1db_dbm                           | at least 13 dBm | 17.75 | 17.00 | ss_hot |
+| model.gain_error_db                      | at most 0.5 dB  | 0.03 | | tt only |
+| model.oip3_dbm (stretch)                 | at least 24 dBm | 29.3 | 29.0 | ss_hot |
+| drive.pae_pct (stretch)                  | at least 25 %   | 27.4 | | tt only |
 
-The drive level is 1 dBm available from a 50 ohm source, and the small-signal
-level is -20 dBm. The Q-100 rows hold K and |delta| with the board's
-inductors at Q 100, so that the die does not rely on board loss for its
-stability. The same run printed these figures without a limit at tt:
-loop.ugf_mhz 27.2 (18.4 at ss_hot, 41.3 at ff_cold), burst.iref_min_v
--0.011 V, drive.peak_drain_v 6.36 V (6.97 V at ff_cold),
-drive.rated_drive_dbm 7.33 (5.54 at ff_cold, where the cells' gate-drain
-voltage reaches 5.5 V), model.noise_figure_db 4.62 and
-idle.ratio_error_pct 3.08%. The planted fault of the reference string with
-3 units in place of 12 drops the model's P1dB to 10.5 to 11.5 dBm, and the
-faults check catches it through model_p1db.
+The drive level is 1 dBm available from a 50 ohm source, and the
+small-signal level -20 dBm. The die rows hold K and abs(delta) of the die
+alone between 50 ohm ports from 100 MHz to 6 GHz, with no board part. The
+Q-100 rows hold them with the board's inductors at Q 100. The 25 uA rows
+hold the low-power mode, which lies outside the specified conditions. The
+same run printed these figures without a limit at tt: loop.ugf_mhz 29.3
+(19.4 at ss_hot, 44.8 at ff_cold), drive.peak_drain_v 6.31 V (6.90 V at
+ff_cold), drive.rated_drive_dbm 7.39 (5.59 at ff_cold, where the cells'
+gate-drain voltage reaches 5.5 V), model.noise_figure_db 4.18 and
+idle.ratio_error_pct 5.97%. The planted fault of the reference string with
+3 units in place of 12 fails model_p1db, and the Miller capacitor drawn at
+a tenth of its width fails the phase-margin row.
 
 The core's own configuration (signoff/pipadrive_core.toml) ended in SIGNOFF
-PASS in the same sign-off: zero DRC errors in Magic and KLayout, an LVS match
-in netgen, core_s21 met at every corner (worst 12.25 dB at ss_hot), the
-layout fault caught, and an area of 38470 um2. The whole-amplifier
-configuration also ended in SIGNOFF PASS, since the missed PAE row is a
-stretch row. The mismatch row holds at tt as the specification asks; at
-ff_cold, 30 samples put Iq sigma over mean at 0.034 (`signoff sim` of
-iq_mc on a copy of revision 26c2014, whose circuits are these).
+PASS in the same run: zero DRC errors in Magic and KLayout, an LVS match in
+netgen, core_s21 met at every corner (worst 12.36 dB at ss_hot), the layout
+fault caught, and an area of 37816 um2. The whole-amplifier configuration
+also ended in SIGNOFF PASS. CI took 1961 s on 8 cores.
 
-The mismatch bench reads each cell's current as the drop across its own
-degeneration, because the extracted core renumbers its devices. That
-reading carries the degeneration's own mismatch, so it reads high. On the
-schematic with the first bias loop, the devices' own currents gave a worst
-cell of 1.28% over 30 samples (revision 9db1c51), and the source drops gave
-3.67% (revision f524ddf). `make iq_mc_100` at revision 529cf8a (extracted core, 100
-samples) gave Iq sigma/mean of 0.0244 and a worst cell of 4.16%. CI keeps
-30 samples. The change to the bias loop's compensation raised Iq sigma/mean
-on the schematic from 0.0114 to 0.0168 (30 samples), because the error
-amplifier's loads now also carry the compensation branch.
+### 4.1 With resistance
 
-`make crossings` at revision 2e35f23 ran the shortest benches at six
-crossings of the specification's ranges on the extracted core, and every row
-that they print was met (doc/crossings.md). The thinnest are S11 of
--10.3 dB with fast transistors, high passives, 3.6 V and -40 C, and K with
-Q-100 inductors of 1.022 there.
+C-only extraction cannot see the resistance of poly, li, contacts and
+buses. `make rc` at revision f1148fe (doc/rc.md) ran sparam and die at the
+five corners with pa_core extracted both ways. The table gives the worst
+figures.
 
-The extracted core leaves out the gate fingers' own poly resistance (about
-1.6 ohm a cell), which C-only extraction cannot see. On the schematic at tt
-the same resistance moved S21 by 0.02 dB and K by 0.002. One RC extraction
-of pa_core outside CI put the end cells' source returns 1.245 mV above the
-centre cells' and the sixteen cell currents within 0.56% of each other at tt.
+| Figure              | C-only           | With resistance  |
+|---------------------|------------------|------------------|
+| S21, ss_hot         | 12.36 dB         | 11.79 dB         |
+| S21, ff_hot         | 12.39 dB         | 11.77 dB         |
+| S21, ff_hot at 3.0 V| 12.29 dB         | 11.68 dB         |
+| S11, worst          | -12.48 dB ff_cold| -14.46 dB ff_cold|
+| K, Q-20 board       | 1.124 ff_cold    | 1.156 ff_cold    |
+| Die K               | 1.038 ss_cold    | 1.049 ss_cold    |
 
-No row names supply rejection, and signoff runs a bench only for a row, so
-CI does not run the supply bench. Its figures below come from `signoff sim
-signoff/pipadrive.toml supply --corner ...` on the extracted core, at
-revision 1c832c0 for tt and 529cf8a for the other corners (their netlists
-differ only in comments), set beside the first bias loop on the schematic
-(revision c68fd26).
-Both supplies cross 3.0 to 3.6 V and come back, with 5 ns or 100 ns edges,
-at 1 dBm available drive. The excursion is the largest departure of VBIAS
-beyond its settled values, and the dip is the largest fall of the output
-amplitude.
+With resistance S21 misses 12 dB by up to 0.32 dB at the hot corners. The
+0.6 dB between the two extractions is the degeneration's heads and the
+source contacts, which only the RC netlist sees, and the miss is listed in
+signoff/pending. Magic's RC extraction gathers each head's contacts into
+one node, which reads high on long heads (Design failures, section 40), so
+the heads were cut to four contact rows, where the lumped and the ladder
+counts agree.
 
-| Corner  | Bias loop | VDD to VBIAS, worst | VBIAS, 5 ns | Dip, 5 ns | VBIAS, 100 ns | Dip, 100 ns |
-|---------|-----------|---------------------|-------------|-----------|---------------|-------------|
-| tt      | first     | +1.15 dB            | +487 mV     | 10.75 dB  | -58.8 mV      | 1.06 dB     |
-| tt      | now       | -12.41 dB           | -90.8 mV    | 1.67 dB   | +6.8 mV       | 0.15 dB     |
-| ss_hot  | now       | -13.21 dB           | -87.3 mV    | 1.24 dB   | +8.2 mV       | 0.16 dB     |
-| ss_cold | first     | +0.35 dB            | +450 mV     | 10.18 dB  | -53.5 mV      | 1.23 dB     |
-| ss_cold | now       | -11.89 dB           | -81.6 mV    | 1.76 dB   | +6.0 mV       | 0.17 dB     |
-| ff_cold | now       | -11.01 dB           | -94.7 mV    | 2.20 dB   | +5.6 mV       | 0.14 dB     |
-| ff_hot  | first     | +2.09 dB            | +512 mV     | 11.63 dB  | -63.5 mV      | 0.88 dB     |
-| ff_hot  | now       | -11.83 dB           | -99.6 mV    | 1.55 dB   | +7.4 mV       | 0.12 dB     |
+### 4.2 Mismatch and power modes
 
-In the sign-off of revision ab9c105 the core's configuration took 36 s on
-6 cores and the whole amplifier's 23 min 48 s on 5 cores (1037 s of
-benches and 390 s of fault runs). A model run takes about 3 minutes at tt
-on the extracted core, against about 6 minutes for the drive bench.
+Iq sigma over mean is 0.0166 over 100 samples at tt (`make iq_mc_100`) and
+0.0140 to 0.0192 over 30 samples at the other corners
+(`make iq_mc_corners`), both at revision 9367a9c, whose circuits differ
+from f1148fe only in the degeneration heads. The model's Iq term is 0.0145
+at tt. doc/iq_contributors.md lists each device group's share, led by the
+error amplifier's load pair and the replica. IREF sets Iq at 960 x IREF,
+and doc/datasheet.rst (section 6.3) tabulates the figures at 25, 35 and
+50 uA.
+
+`make crossings` (doc/crossings.md) ran the shortest benches at six
+crossings of the specification's ranges, and doc/crossings.md names its
+revision and netlists.
 
 ## 5. Set-up and use
 
@@ -236,8 +247,12 @@ These targets run outside CI, and their results are recorded:
 
 | Target       | What it runs                                                                   |
 |--------------|--------------------------------------------------------------------------------|
-| `crossings`  | sparam, sparam_q100, loop, step and idle at six crossings of the ranges, into doc/crossings.md |
+| `crossings`  | sparam, sparam_q100, die, loop, step and idle at six crossings of the ranges, into doc/crossings.md |
 | `iq_mc_100`  | the mismatch bench with 100 fixed seeds at tt                                  |
+| `iq_mc_corners` | the mismatch bench with 30 fixed seeds at the four other corners            |
+| `iq_groups`  | the mismatch bench with one device group mismatched at a time, into doc/iq_contributors.md |
+| `modes`      | idle, iq_mc, sparam and drive at IREF 25, 35 and 50 uA at tt, and sparam at the other corners |
+| `rc`         | sparam and die at the five corners with pa_core extracted for capacitance only and with resistance, into doc/rc.md |
 | `sizing`     | the gm/ID tables at tt                                                         |
 | `picture`    | doc/pa_core_layout.png from the built GDS                                      |
 | `plots`      | the datasheet's plots from a whole sign-off run, `make plots RUN=build/signoff/pipadrive LABEL="..."` |

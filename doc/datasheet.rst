@@ -640,6 +640,51 @@ worst corner below 100 MHz (sizing/match.py on the C-only core at revision
      - 0.983
      - 1.133
 
+6.3 Power modes
+~~~~~~~~~~~~~~~
+
+IREF sets Iq at 960 x IREF, so the SoC picks the power mode with it. The
+specification's rows hold at 50 uA. Modes below 50 uA lie outside the
+specified conditions, and only K, abs(delta) and the bias loop's phase
+margin are held there, by the project's own rows at 25 uA at every corner.
+The table gives the figures at tt from `make modes` at revision 8a35727,
+whose circuits are those of f1148fe (C-only extracted core, 30 mismatch
+samples). Iq sigma rises as IREF falls, because the drop across RD falls
+with it (0.3 V at 25 uA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 16 14 14
+
+   * - IREF
+     - Idle current
+     - Iq sigma over mean
+     - S21 at tt
+     - S21, worst corner
+     - P1dB
+     - PAE at P1dB
+   * - 25 uA
+     - 26.28 mA
+     - 0.028
+     - 12.36 dB
+     - 11.38 dB (ss_hot)
+     - 13.05 dBm
+     - 16.5 %
+   * - 35 uA
+     - 36.58 mA
+     - 0.021
+     - 12.82 dB
+     - 11.93 dB (ss_hot)
+     - 15.47 dBm
+     - 21.8 %
+   * - 50 uA
+     - 52.29 mA
+     - 0.0151
+     - 13.16 dB
+     - 12.36 dB (ss_hot)
+     - 17.63 dBm
+     - 27.4 %
+
 7. Link budget
 --------------
 

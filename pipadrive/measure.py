@@ -385,13 +385,18 @@ def s_from_ac(forward_v1, forward_v2, reverse_v1, reverse_v2, v_source):
     return s11, s12, s21, s22
 
 
+def finite_sparameters(*s):
+    """The four S-parameters as complex arrays, refusing any non-finite one."""
+    arrays = [np.asarray(value, dtype=complex) for value in s]
+    for value in arrays:
+        if not np.all(np.isfinite(value)):
+            raise MeasurementError("S-parameters are not finite")
+    return arrays
+
+
 def rollett(s11, s12, s21, s22):
     """Rollett K and |delta| at each frequency."""
-    s11, s12, s21, s22 = (np.asarray(s, dtype=complex)
-                          for s in (s11, s12, s21, s22))
-    for s in (s11, s12, s21, s22):
-        if not np.all(np.isfinite(s)):
-            raise MeasurementError("S-parameters are not finite")
+    s11, s12, s21, s22 = finite_sparameters(s11, s12, s21, s22)
     delta = s11 * s22 - s12 * s21
     loop = np.abs(s12 * s21)
     if np.any(loop == 0.0):
@@ -405,11 +410,7 @@ def edwards_mu(s11, s12, s21, s22):
     """Edwards-Sinsky mu at each frequency: the distance from the centre of
     the load plane to the nearest load that makes the input unstable.
     Above 1 at every frequency means unconditional stability."""
-    s11, s12, s21, s22 = (np.asarray(s, dtype=complex)
-                          for s in (s11, s12, s21, s22))
-    for s in (s11, s12, s21, s22):
-        if not np.all(np.isfinite(s)):
-            raise MeasurementError("S-parameters are not finite")
+    s11, s12, s21, s22 = finite_sparameters(s11, s12, s21, s22)
     delta = s11 * s22 - s12 * s21
     spread = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
     if np.any(spread == 0.0):

@@ -31,7 +31,7 @@ CORE_CONFIG = Path('signoff/pipadrive_core.toml')
 EXTRACTED = Path('build/extracted/pa_core.spice')
 BUILD = Path('build/iq_groups')
 RESULTS = Path('doc/iq_contributors.md')
-SCHEMATICS = ['pa_bias', 'pa_enable', 'pa_feedback']
+SCHEMATICS = ['pa_input', 'pa_bias', 'pa_enable', 'pa_feedback']
 OFF = 'mult=1e12'
 
 # ---------------------------------------------------------------- groups

@@ -6,6 +6,7 @@ pipadrive replica bias loop gain, injection at VBIAS
 .include netlist/pa_feedback.spice
 .include netlist/pa_bias.spice
 .include netlist/pa_enable.spice
+.include netlist/pa_input.spice
 .include benches/board.spice
 
 * ------------------------------------------------------------ supplies and bias
@@ -23,15 +24,13 @@ rsrc    p1      0       50
 rload   p2      0       50
 
 * ------------------------------------------------------------ amplifier
-* The leaves are joined as in pipadrive.spice, input resistor and Cin
-* included, except that VBIAS is split into vbias (follower side, with
+* The leaves are joined as in pipadrive.spice, except that VBIAS is split into vbias (follower side, with
 * the enable clamp) and vbias_core (replica gate) for the probe.
 xcore   drain   gate    vbias_core  rdrain  0                                 pa_core
 xfb     drain   gate    0                                                     pa_feedback
 xbias   vdd     vref    vrd     vamp    vfol    iref    rdrain  a   vbias   gate    0   pa_bias
 xen     vdd     0       en      iref    a       vbias   vref    vrd     vamp    vfol  pa_enable
-xrin    rfin    rin     sky130_fd_pr__res_generic_po  w=30     l=4.83
-xcin    rin     gate    sky130_fd_pr__cap_mim_m3_1  w=80     l=80
+xinput  rfin    gate    0                                                     pa_input
 
 * ------------------------------------------------------------ board
 xin     p1      rfin                    board_input

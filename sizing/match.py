@@ -36,7 +36,7 @@ F0 = 900e6
 F_Q = 900e6
 Q_CAP = 50.0
 WIDE = (10e6, 6e9)
-CELLS = ['pa_core', 'pa_bias', 'pa_feedback', 'pa_enable', 'pipadrive']
+CELLS = ['pa_core', 'pa_input', 'pa_bias', 'pa_feedback', 'pa_enable', 'pipadrive']
 
 # ---------------------------------------------------------------- board
 # Values as in benches/board.spice. Capacitors carry Q 50 and inductors

@@ -10,6 +10,8 @@ LABEL   ?=
 JOBS    ?= 3
 OTHERS  := ss_hot,ss_cold,ff_cold,ff_hot
 IREFS   := 25e-6,35e-6,50e-6
+LAYOUTS := $(filter-out layout/devices.py layout/picture.py,$(wildcard layout/*.py))
+BLOCKS  := $(filter-out signoff/pipadrive.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
 
@@ -23,9 +25,11 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# GDS of the drawn core, built before any sign-off run
+# GDS of every drawn leaf, built before any sign-off run
+# Each script prints its wiring counts and current density, and fails on
+# an overload.
 layout: deps
-	$(PYTHON) layout/pa_core.py
+	@set -e; for script in $(LAYOUTS); do $(PYTHON) $$script; done
 
 # picture of the drawn core for the documents
 picture: layout
@@ -35,10 +39,12 @@ picture: layout
 plots: deps
 	$(PYTHON) doc/plots.py $(RUN) --label "$(LABEL)"
 
-# drawn core, then the whole sign-off at every corner
+# every drawn block alone, then the whole sign-off at every corner
+# Each configuration runs even when one before it fails, and make fails
+# when any did.
 signoff: deps layout
-	signoff run signoff/pipadrive_core.toml
-	signoff run $(CONFIG)
+	@status=0; for config in $(BLOCKS) $(CONFIG); do \
+	  signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -165,7 +165,7 @@ def draw_fet(sheet, x0, fingers, source_to, drain_to, lane_width=0.4,
     """
     pitch = gate_l + SD_W
     width = fet_width(fingers, gate_l)
-    ends = gate_ends(finger_w)
+    ends = pfet_gate_ends(finger_w) if kind == "pfet" else gate_ends(finger_w)
     top_end, bottom_end = ends
     if lane_top is None:
         lane_top = top_end["strap"][1]
@@ -200,8 +200,8 @@ def draw_fet(sheet, x0, fingers, source_to, drain_to, lane_width=0.4,
     for i in range(fingers + 1):
         sx = x0 + i * pitch
         sheet.rect(LI, sx + 0.06, 0, sx + 0.23, finger_w)
-        sheet.cuts(LICON, sx + 0.06, 0.06, sx + 0.23, finger_w - 0.06)
-        sheet.cuts(MCON, sx + 0.06, 0.03, sx + 0.23, finger_w - 0.03)
+        sheet.cuts(LICON, sx + 0.06, 0.08, sx + 0.23, finger_w - 0.08)
+        sheet.cuts(MCON, sx + 0.06, 0.075, sx + 0.23, finger_w - 0.075)
         strip = (sx - 0.015, sx + 0.305)
         if i % 2 == 0:
             sheet.rect(MET1, strip[0], source_to, strip[1], finger_w - 0.04)
@@ -473,3 +473,19 @@ def print_counts(title, count):
         print(f"{title} ({values}): "
               + ", ".join(f"{k} {v:.2f}" for k, v in parts.items())
               + f" ohm, {sum(parts.values()):.2f} ohm in all")
+
+
+# ---------------------------------------------------------------- pfet gate ends
+PFET_END_SHIFT = 0.05
+
+
+def pfet_gate_ends(finger_w):
+    """gate_ends moved 0.05 um further from a pfet's diffusion.
+
+    A poly contact must clear the PSDM, which encloses the p-diffusion by
+    0.125 um, by 0.11 um, so it stands 0.235 um off the diffusion where an
+    nfet's needs 0.19.
+    """
+    top, bottom = gate_ends(finger_w)
+    return ({key: tuple(v + PFET_END_SHIFT for v in values) for key, values in top.items()},
+            {key: tuple(v - PFET_END_SHIFT for v in values) for key, values in bottom.items()})

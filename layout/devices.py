@@ -473,3 +473,37 @@ def print_counts(title, count):
         print(f"{title} ({values}): "
               + ", ".join(f"{k} {v:.2f}" for k, v in parts.items())
               + f" ohm, {sum(parts.values()):.2f} ohm in all")
+
+
+# ---------------------------------------------------------------- head stacks and taps
+VIA_BELOW = {MET2: VIA1, MET3: VIA2, MET4: VIA3, MET5: VIA4}
+
+
+def draw_head_stack(sheet, box, layers):
+    """Metals over a head's met1 box, each with a cut array under it.
+
+    Returns the cut count of each via layer.
+    """
+    x0, y0, x1, y1 = box
+    counts = {}
+    for metal in layers:
+        via = VIA_BELOW[metal]
+        margin = 0.32 if via == VIA4 else 0.1
+        sheet.rect(metal, x0, y0, x1, y1)
+        counts[via] = sheet.cuts(via, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+    return counts
+
+
+def draw_substrate_tap(sheet, x0, y0, x1, y1):
+    """P+ substrate tap up to met1, for the body terminal of poly resistors."""
+    sheet.rect(TAP, x0, y0, x1, y1)
+    sheet.rect(PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    sheet.rect(LI, x0, y0, x1, y1)
+    sheet.cuts(LICON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+    sheet.cuts(MCON, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+    sheet.rect(MET1, x0, y0, x1, y1)
+
+
+def spread_count(sheet_ohm, length, width):
+    """A strip or plate fed along one edge whose current leaves evenly over it."""
+    return sheet_ohm * length / width / 3

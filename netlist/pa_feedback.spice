@@ -21,7 +21,4 @@ xrf2   DRAIN  mid  VSS  sky130_fd_pr__res_high_po  w=5.73 l=15.5
 xcf1   mid    GATE      sky130_fd_pr__cap_mim_m3_1  w=54.8 l=54.8   $ Cf 12 pF
 xcf2   mid    GATE      sky130_fd_pr__cap_mim_m3_1  w=54.8 l=54.8
 
-* estimated wire loads
-cwmid  mid    VSS  30f
-
 .ends pa_feedback

@@ -26,7 +26,7 @@ DUMMY_FINGERS   = 2
 
 RG_W, RG_L      = 5.73, 2.58   # res_high_po stripe
 RG_HEAD         = 2.08
-RS_W, RS_L      = 4.0, 1.4     # res_generic_po stripe
+RS_W, RS_L      = 5.6, 0.5     # res_generic_po stripe
 RS_ROWS         = 4            # contact rows a head
 RS_HEAD         = generic_head(RS_ROWS)
 STRIPES         = 5
@@ -130,7 +130,8 @@ def unit_cell():
     # source through Rs onto the strap
     rs_span, _, _ = draw_generic_po(sheet, 0.6, RS_BOTTOM, RS_W, RS_L, RS_ROWS, STRIPES)
     draw_source_bar(sheet, sources, 0.6, rs_span)
-    vss = (DIFF_X + width + 0.5, DIFF_X + width + 1.1)
+    vss_x = max(DIFF_X + width, 0.6 + rs_span - 0.2) + 0.5
+    vss = (vss_x, vss_x + 0.6)
     draw_vss_lane(sheet, *vss)
     DRAWN["source via2 a cell"] = draw_strap_drop(sheet, 0.62, vss[1])
     return sheet.cell, 0.6 + rs_span / 2
@@ -163,7 +164,8 @@ def replica_cell():
     rs_x = x0 - 0.4
     rs_span, _, _ = draw_generic_po(sheet, rs_x, RS_BOTTOM, RS_W, RS_L, RS_ROWS)
     draw_source_bar(sheet, sources, rs_x, rs_span)
-    vss = (x0 + width + 0.5, x0 + width + 1.1)
+    vss_x = max(x0 + width, rs_x + rs_span - 0.2) + 0.5
+    vss = (vss_x, vss_x + 0.6)
     draw_vss_lane(sheet, *vss)
     draw_strap_drop(sheet, rs_x + 0.02, vss[1])
 
@@ -311,7 +313,7 @@ def main():
         top.rect(TAP, -edge, y0, edge, y1)
         top.rect(PSDM, -edge - 0.125, y0 - 0.125, edge + 0.125, y1 + 0.125)
         top.rect(LI, -edge, y0 + 0.06, edge, y1 - 0.06)
-        top.cuts(LICON, -edge + 0.06, y0 + 0.06, edge - 0.06, y1 - 0.06)
+        top.cuts(LICON, -edge + 0.12, y0 + 0.06, edge - 0.12, y1 - 0.06)
     top.rect(HVI, -edge - 0.185, TAP_BOT[0] - 0.185, edge + 0.185,
              TAP_TOP[1] + 0.185)
 

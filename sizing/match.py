@@ -5,7 +5,7 @@
 """Simulate the die as a two-port at each corner, then embed it in the
 board networks of benches/board.spice by ABCD matrices.
 
-Usage: python3 sizing/match.py [--search] [--core NETLIST] [CORNER ...]
+Usage: python3 sizing/match.py [--search] [--extracted FOLDER] [CORNER ...]
 
 The die is netlist/pipadrive.spice with its DC feed through an ideal
 choke, so the board can be varied without another simulation. The
@@ -13,9 +13,9 @@ printed figures are those of benches/sparam.sp (Q 20) and
 benches/sparam_q100.sp (Q 100), which remain the reference. --search
 steps the board values around BOARD and keeps the set with the best
 worst-case S21 that holds S11, K and |delta| at every corner given.
---core takes pa_core from another netlist, such as the extracted one that
-`signoff extract signoff/pipadrive_core.toml pa_core` writes to
-build/extracted/pa_core.spice; the board was set on that one.
+--extracted takes every leaf that has a netlist in FOLDER from there, such
+as the extracted ones that `signoff extract signoff/pipadrive.toml` writes
+to build/extracted/; the board was set on those.
 """
 import itertools
 import os
@@ -128,11 +128,14 @@ write die_band.raw s_1_1 s_1_2 s_2_1 s_2_2
 """
 
 
-def die_sparameters(corner, netlist=os.path.join(ROOT, 'netlist'), core=None):
+def die_sparameters(corner, netlist=os.path.join(ROOT, 'netlist'), extracted=None):
     """Frequency and the 2x2 S matrices of the die, wide sweep then band."""
     paths = {name: os.path.join(netlist, name + '.spice') for name in CELLS}
-    if core:
-        paths['pa_core'] = os.path.abspath(core)
+    if extracted:
+        for name in CELLS:
+            path = os.path.join(os.path.abspath(extracted), name + '.spice')
+            if os.path.exists(path):
+                paths[name] = path
     cells = '\n'.join(f'.include {paths[name]}' for name in CELLS)
     with tempfile.TemporaryDirectory() as folder:
         deck = os.path.join(folder, 'die.sp')
@@ -341,14 +344,14 @@ def search(dies, board, span=3):
 
 def main(arguments):
     do_search = '--search' in arguments
-    core = None
-    if '--core' in arguments:
-        at = arguments.index('--core')
-        core = arguments[at + 1]
+    extracted = None
+    if '--extracted' in arguments:
+        at = arguments.index('--extracted')
+        extracted = arguments[at + 1]
         arguments = arguments[:at] + arguments[at + 2:]
     corners = limits_corners()
     names = [name for name in arguments if name != '--search'] or list(corners)
-    dies = {name: die_sparameters(corners[name], core=core) for name in names}
+    dies = {name: die_sparameters(corners[name], extracted=extracted) for name in names}
 
     print(f"{'corner':10s} {'Q':>4s} {'S21 dB':>8s} {'S11 dB':>8s} {'K min':>7s} {'at MHz':>7s} {'delta':>7s}")
     for name, die in dies.items():

@@ -26,7 +26,7 @@ DUMMY_FINGERS   = 2
 
 RG_W, RG_L      = 5.73, 2.58   # res_high_po stripe
 RG_HEAD         = 2.08
-RS_W, RS_L      = 5.6, 0.5     # res_generic_po stripe
+RS_W, RS_L      = 5.6, 1.0     # res_generic_po stripe
 RS_ROWS         = 4            # contact rows a head
 RS_HEAD         = generic_head(RS_ROWS)
 STRIPES         = 5

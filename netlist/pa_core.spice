@@ -23,17 +23,19 @@ xrg5   GATE  g   VSS  sky130_fd_pr__res_high_po  w=5.73 l=2.58
 xm     DRAIN g   s    VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=125 nf=25
 +      ad=18.85 as=18.85 pd=137.54 ps=137.54                  $ 3 mA at 120 uA a finger, gm/ID 4.4
 
-* source degeneration, five stripes of 4.3 ohm in parallel
+* source degeneration, five stripes of 8.6 ohm in parallel
 * The kit's model holds the body alone. The drawn heads, a ladder of
 * contact rows on poly, and the fingers' source contacts add 3.7 ohm by
 * the layout script's count, which brings the cell's degeneration to
-* 4.6 ohm. The stripes are as wide as the column allows, because the heads
-* fall with width and the body cannot carry them.
-xrs1   s     VSS  sky130_fd_pr__res_generic_po  w=5.6 l=0.5   $ body 0.86 ohm, 4.6 ohm drawn, gm Rs about 0.06
-xrs2   s     VSS  sky130_fd_pr__res_generic_po  w=5.6 l=0.5
-xrs3   s     VSS  sky130_fd_pr__res_generic_po  w=5.6 l=0.5
-xrs4   s     VSS  sky130_fd_pr__res_generic_po  w=5.6 l=0.5
-xrs5   s     VSS  sky130_fd_pr__res_generic_po  w=5.6 l=0.5
+* 5.5 ohm. The stripes are as wide as the column allows, because the heads
+* fall with width. A body shorter than 1 um has so little area that its
+* mismatch leads the cell-spread figure, which reads each cell's current
+* across its body.
+xrs1   s     VSS  sky130_fd_pr__res_generic_po  w=5.6 l=1.0   $ body 1.7 ohm, 5.5 ohm drawn, gm Rs about 0.075
+xrs2   s     VSS  sky130_fd_pr__res_generic_po  w=5.6 l=1.0
+xrs3   s     VSS  sky130_fd_pr__res_generic_po  w=5.6 l=1.0
+xrs4   s     VSS  sky130_fd_pr__res_generic_po  w=5.6 l=1.0
+xrs5   s     VSS  sky130_fd_pr__res_generic_po  w=5.6 l=1.0
 
 .ends pa_core_unit
 
@@ -67,7 +69,7 @@ xcell16  DRAIN GATE VSS  pa_core_unit
 xrgr   VBIAS   rg   VSS  sky130_fd_pr__res_high_po  w=5.73 l=2.58   $ 219 ohm, 5 x Rg
 xmr    RDRAIN  rg   rs   VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=25 nf=5
 +      ad=4.35 as=4.35 pd=31.74 ps=31.74                           $ 0.6 mA
-xrsr   rs      VSS  sky130_fd_pr__res_generic_po  w=5.6 l=0.5     $ 4.3 ohm body, one of the cell's stripes
+xrsr   rs      VSS  sky130_fd_pr__res_generic_po  w=5.6 l=1.0     $ 8.6 ohm body, one of the cell's stripes
 
 * edge dummies
 xdum1  VSS VSS VSS VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=10 nf=2

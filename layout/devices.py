@@ -133,21 +133,26 @@ def fet_width(fingers, gate_l=0.5):
     return fingers * (gate_l + SD_W) + SD_W
 
 
-def gate_ends(finger_w):
+def gate_ends(finger_w, kind="nfet"):
     """Default geometry of both finger ends of a fet.
 
     The drain strips cross the top end, so it has one contact row and a
     narrow strap to keep gate-drain capacitance down; the bottom end,
     crossed by the source strips, has two rows. Per end: li bar, mcon rows
     of the pads, NPC and met2 strap, and the poly contact rows.
+    A pfet's ends sit 0.05 um further out, because a poly contact must be
+    0.235 um from P+ diffusion (licon.9).
     """
-    return (
-        {"li": (finger_w + 0.19, finger_w + 0.44), "mcon": (finger_w + 0.19,),
-         "npc": (finger_w + 0.09, finger_w + 0.46),
-         "strap": (finger_w + 0.05, finger_w + 0.55), "rows": (finger_w + 0.19,)},
-        {"li": (-0.75, -0.19), "mcon": (-0.36, -0.75),
-         "npc": (-0.80, -0.09), "strap": (-1.12, -0.06), "rows": (-0.36, -0.70)},
-    )
+    shift = 0.05 if kind == "pfet" else 0.0
+    top = {"li": (finger_w + 0.19, finger_w + 0.44), "mcon": (finger_w + 0.19,),
+           "npc": (finger_w + 0.09, finger_w + 0.46),
+           "strap": (finger_w + 0.05, finger_w + 0.55), "rows": (finger_w + 0.19,)}
+    bottom = {"li": (-0.75, -0.19), "mcon": (-0.36, -0.75),
+              "npc": (-0.80, -0.09), "strap": (-1.12, -0.06), "rows": (-0.36, -0.70)}
+    if shift:
+        top = {k: tuple(v + shift for v in values) for k, values in top.items()}
+        bottom = {k: tuple(v - shift for v in values) for k, values in bottom.items()}
+    return top, bottom
 
 
 def draw_fet(sheet, x0, fingers, source_to, drain_to, lane_width=0.4,
@@ -165,7 +170,7 @@ def draw_fet(sheet, x0, fingers, source_to, drain_to, lane_width=0.4,
     """
     pitch = gate_l + SD_W
     width = fet_width(fingers, gate_l)
-    ends = gate_ends(finger_w)
+    ends = gate_ends(finger_w, kind)
     top_end, bottom_end = ends
     if lane_top is None:
         lane_top = top_end["strap"][1]
@@ -195,19 +200,28 @@ def draw_fet(sheet, x0, fingers, source_to, drain_to, lane_width=0.4,
 
     # source and drain strips
     # Each strip stops 0.17 um short of the gate pads at the end it does
-    # not leave from.
+    # not leave from, or less where the strip's mcon column reaches further
+    # (a finger longer than 5 um) and needs its 0.03 um of met1. The licon
+    # column keeps 0.08 um of li at its ends (li.5), which a 2 um finger
+    # would otherwise lose.
+    size, space = CUTS[MCON]
+    column = Sheet.fit(MCON, finger_w - 0.06)
+    first_mcon = snap(0.03 + (finger_w - 0.06 - (column - 1) * (size + space) - size) / 2)
+    last_mcon = first_mcon + (column - 1) * (size + space) + size
+    source_top = max(finger_w - 0.04, last_mcon + 0.03)
+    drain_bottom = min(0.045, first_mcon - 0.03)
     sources, drains = [], []
     for i in range(fingers + 1):
         sx = x0 + i * pitch
         sheet.rect(LI, sx + 0.06, 0, sx + 0.23, finger_w)
-        sheet.cuts(LICON, sx + 0.06, 0.06, sx + 0.23, finger_w - 0.06)
+        sheet.cuts(LICON, sx + 0.06, 0.08, sx + 0.23, finger_w - 0.08)
         sheet.cuts(MCON, sx + 0.06, 0.03, sx + 0.23, finger_w - 0.03)
         strip = (sx - 0.015, sx + 0.305)
         if i % 2 == 0:
-            sheet.rect(MET1, strip[0], source_to, strip[1], finger_w - 0.04)
+            sheet.rect(MET1, strip[0], source_to, strip[1], source_top)
             sources.append(strip)
         else:
-            sheet.rect(MET1, strip[0], 0.045, strip[1], drain_to)
+            sheet.rect(MET1, strip[0], drain_bottom, strip[1], drain_to)
             drains.append(strip)
 
     # gate pads between the strips

@@ -111,6 +111,22 @@ def instance_size(path, instance):
     raise ModelError(f"{instance} not found in {path}")
 
 
+def series_high_po(path, prefix):
+    """Resistance and one-sigma mismatch (ohm) of res_high_po stripes in series.
+
+    The stripes are the instances named prefix followed by a number, each
+    with its own heads and its own mismatch draw.
+    """
+    lines = Path(path).read_text().splitlines()
+    names = [line.split()[0] for line in lines
+             if re.match(rf"{re.escape(prefix)}\d+\s", line, re.I)]
+    if not names:
+        raise ModelError(f"no {prefix} stripes in {path}")
+    stripes = [budget.high_po(*instance_size(path, name)) for name in names]
+    return (float(sum(ohm for ohm, _ in stripes)),
+            float(np.sqrt(sum(sigma ** 2 for _, sigma in stripes))))
+
+
 def string_units(path):
     """Units of the reference string, counted from the netlist."""
     count = sum(1 for line in Path(path).read_text().splitlines()
@@ -183,7 +199,7 @@ def iq_error(values):
     r_degeneration = values["tail_v"] / values["id_input"]
     gm_stage = values["gm_input"] / (
         1.0 + (values["gm_input"] + values["gmb_input"]) * r_degeneration)
-    _, sigma_degeneration = budget.high_po(*instance_size(bias, "xrdegn"))
+    _, sigma_degeneration = series_high_po(bias, "xrdegn")
     offsets = {
         "input_pair":   budget.pair_offset(
             budget.sigma_vt("nfet_g5v0d10v5", *instance_size(bias, "xmin"))),

@@ -216,6 +216,20 @@ def test_instance_sizes_from_a_netlist():
         bench.instance_size(sizes, "xmthree")
 
 
+def test_series_stripes_add_up(tmp_path):
+    netlist = tmp_path / "series.spice"
+    netlist.write_text("xrdegn1 a b VSS res w=2 l=14\nxrdegn2 b c VSS res w=2 l=20\n"
+                       "xrdegp1 d e VSS res w=2 l=14\n* xrdegn3 c d VSS res w=2 l=9\n")
+    short, sigma_short = budget.high_po(2.0, 14.0)
+    long, sigma_long = budget.high_po(2.0, 20.0)
+    ohm, sigma = bench.series_high_po(netlist, "xrdegn")
+    assert ohm == pytest.approx(short + long)
+    assert sigma == pytest.approx(np.hypot(sigma_short, sigma_long))
+    assert sigma < sigma_short + sigma_long
+    with pytest.raises(ModelError):
+        bench.series_high_po(netlist, "xrdegq")
+
+
 def test_string_units_are_counted(tmp_path):
     netlist = tmp_path / "string.spice"
     netlist.write_text("xrref1 a b VSS res\nxrref2 b c VSS res\n* xrref3 c d VSS res\n"

@@ -91,8 +91,8 @@ def real_scalar(plot, name):
 
 # ---------------------------------------------------------------- netlist sizes
 
-def instance_size(path, instance):
-    """w and l of one instance in a hand-written netlist."""
+def instance_line(path, instance):
+    """One instance of a hand-written netlist, continuations joined, comment cut."""
     lines = Path(path).read_text().splitlines()
     for index, line in enumerate(lines):
         fields = line.split()
@@ -103,12 +103,24 @@ def instance_size(path, instance):
             if not following.startswith("+"):
                 break
             text += " " + following[1:]
-        text = text.split("$")[0]
-        sizes = dict(re.findall(r"\b(w|l)\s*=\s*([0-9.eE+-]+)", text))
-        if "w" not in sizes or "l" not in sizes:
-            raise ModelError(f"{instance}: no w and l in {path}")
-        return float(sizes["w"]), float(sizes["l"])
+        return text.split("$")[0]
     raise ModelError(f"{instance} not found in {path}")
+
+
+def instance_size(path, instance):
+    """w and l of one instance in a hand-written netlist."""
+    sizes = dict(re.findall(r"\b(w|l)\s*=\s*([0-9.eE+-]+)", instance_line(path, instance)))
+    if "w" not in sizes or "l" not in sizes:
+        raise ModelError(f"{instance}: no w and l in {path}")
+    return float(sizes["w"]), float(sizes["l"])
+
+
+def device_copy(path, instance, nodes):
+    """An instance of the netlist with its four terminals on other nodes."""
+    fields = instance_line(path, instance).split()
+    if len(fields) < 6:
+        raise ModelError(f"{instance}: not a four-terminal device in {path}")
+    return " ".join([fields[0], *nodes, *fields[5:]])
 
 
 def series_high_po(path, prefix):
@@ -141,8 +153,25 @@ def string_units(path):
 def operating_point(folder):
     plot = only_plot(folder / "operating.raw")
     return {name: real_scalar(plot, name) for name in
-            ("iq_ma", "gate_v", "vrd_v", "source_v", "tail_v",
-             "id_input", "gm_input", "gmb_input", "gm_load", "gm_sink", "supply_v")}
+            ("iq_ma", "gate_v", "vrd_v", "source_v", "tail_v", "ref_v", "mirror_v",
+             "srcn_v", "comp_v", "nbias_v", "supply_v")}
+
+
+def bias_devices(folder, values):
+    """Drain current and transconductances of the bias block's key devices."""
+    bias = ROOT / "netlist" / "pa_bias.spice"
+    devices = "\n".join([
+        device_copy(bias, "xmin", ("din", "gin", "sin", "0")),
+        device_copy(bias, "xmloadm", ("dload", "dload", "vdd", "vdd")),
+        device_copy(bias, "xmcs", ("dsink", "gsink", "0", "0")),
+    ])
+    voltages = {key.upper(): f"{values[key + '_v']:.6f}"
+                for key in ("supply", "ref", "mirror", "srcn", "comp", "nbias")}
+    deck = write_deck("devices.sp", folder, "devices.sp", DEVICES=devices, **voltages)
+    simulate(deck, folder, ["devices.raw"])
+    plot = only_plot(folder / "devices.raw")
+    return {name: real_scalar(plot, name) for name in
+            ("id_input", "gm_input", "gmb_input", "gm_load", "gm_sink")}
 
 
 def array_sweeps(folder, values):
@@ -325,6 +354,7 @@ def main():
     deck = write_deck("operating.sp", folder, "operating.sp")
     simulate(deck, folder, ["operating.raw"])
     values = operating_point(folder)
+    values.update(bias_devices(folder, values))
     deck = write_deck("array.sp", folder, "array.sp",
                       GATE=f"{values['gate_v']:.6f}", SUPPLY=f"{values['supply_v']:.6f}")
     simulate(deck, folder, ["transfer.raw", "output_0.raw"])

@@ -29,12 +29,12 @@ let gate_v       = v(xdut.gate)
 let vrd_v        = v(xdut.vrd) - v(xdut.rdrain)
 let source_v     = v(xdut.xcore.xcell1_s)
 let tail_v       = v(xdut.xbias.srcn) - v(xdut.xbias.tail)
-let id_input     = @m.xdut.xbias.xmin.msky130_fd_pr__nfet_g5v0d10v5[id]
-let gm_input     = @m.xdut.xbias.xmin.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let gmb_input    = @m.xdut.xbias.xmin.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
-let gm_load      = @m.xdut.xbias.xmloadm.msky130_fd_pr__pfet_g5v0d10v5[gm]
-let gm_sink      = @m.xdut.xbias.xmcs.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let ref_v        = v(xdut.xbias.ref)
+let mirror_v     = v(xdut.xbias.mirror)
+let srcn_v       = v(xdut.xbias.srcn)
+let comp_v       = v(xdut.xbias.comp)
+let nbias_v      = v(xdut.xbias.nbias)
 let supply_v     = v(vdd)
-write operating.raw iq_ma gate_v vrd_v source_v tail_v id_input gm_input gmb_input gm_load gm_sink supply_v
+write operating.raw iq_ma gate_v vrd_v source_v tail_v ref_v mirror_v srcn_v comp_v nbias_v supply_v
 .endc
 .end

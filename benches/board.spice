@@ -4,16 +4,16 @@
 * Off-chip lumped parts, so ideal L and C are used. Each inductor has a
 * series R for its Q at 900 MHz (R = 2 pi f L / Q, Q 20 unless the
 * instance sets q) and each capacitor a series R for Q 50
-* (R = 1 / (2 pi f C 50)). Values were set once on the extracted core with
-* sizing/match.py --core and are held at every corner. The die is stable on
-* its own from 100 MHz up, so they are set for the worst-case S21 with S11
-* held at every corner and crossing, and not for K.
+* (R = 1 / (2 pi f C 50)). The input shunt L was set once for the best
+* S11 at tt with every leaf extracted (sizing/match.py --extracted) and
+* is held at every corner. The choke was set for PAE with S21 held. The
+* die is stable on its own from 100 MHz up, so neither is set for K.
 
 * ------------------------------------------------------------------
 * input match
 * ------------------------------------------------------------------
 * Shunt L at RFIN. RFIN looks like about 22 ohm in series with -j24 ohm,
-* the 7.75 ohm input resistor and Cin in series with the gate bus, which is
+* the 6.93 ohm input resistor and Cin in series with the gate bus, which is
 * about 50 ohm in parallel with a capacitor, so one shunt inductor tunes it
 * out. A low-pass section (shunt C, series L to RFIN) must also transform
 * 22 ohm to 50 ohm, and its inductor took 0.8 dB at Q 20 against 0.4 dB.
@@ -25,8 +25,8 @@ cin_series  P     n_cb   470p
 rin_series  n_cb  RFIN   0.0075    $ Q 50
 
 * shunt L at RFIN
-lin_shunt   RFIN  n_ls   6.0n      $ tunes out the gate bus seen through Cin
-rin_shunt   n_ls  0      {6.2832 * f_q * 6.0n / q}
+lin_shunt   RFIN  n_ls   5.0n      $ tunes out the gate bus seen through Cin
+rin_shunt   n_ls  0      {6.2832 * f_q * 5.0n / q}
 
 .ends board_input
 

@@ -16,8 +16,8 @@ from devices import (CONTACT, MCON, MET1, MET2, MET3, MET4, SHEET, VIA1, VIA2, V
 OUTPUT = pathlib.Path("build/gds/pa_input.gds")
 
 # ---------------------------------------------------------------- devices
-RIN_W, RIN_L    = 5.73, 1.04   # res_high_po stripe, 7.75 ohm for 17 at tt
-RIN_STRIPES     = 17
+RIN_W, RIN_L    = 5.73, 1.04   # res_high_po stripe, 6.93 ohm for 19 at tt
+RIN_STRIPES     = 19
 RIN_HEAD        = 2.08
 CIN_SIDE        = 79.2         # cap_mim_m3_1 half, 12.5 pF
 

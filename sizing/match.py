@@ -44,7 +44,7 @@ CELLS = ['pa_core', 'pa_input', 'pa_bias', 'pa_feedback', 'pa_enable', 'pipadriv
 
 BOARD = {
     'c_in_series':  470e-12,
-    'l_in_shunt':   6.0e-9,
+    'l_in_shunt':   5.0e-9,
     'l_choke':      8.0e-9,
     'c_out_series': 470e-12,
 }

@@ -12,8 +12,10 @@ D2, and the first simulations of the whole amplifier added D3. The first cut
 was then reviewed by runs on copies of it and by a reader of the revised
 plan (V1 to V9), and the drawn core added D4. The drawn core and the model
 were reviewed in turn by runs on copies of them and by a reader of the
-revised plan (W1 to W12). W3, W4, W5, W7 and W8 belong to the drawing of
-the other blocks and are not yet in the table.
+revised plan (W1 to W12). W3, W4 and W5 belong to the ratings and curves
+and are not yet in the table. The silicon-true core was reviewed by runs on
+copies of it and by a reader of the revised plan (X1 to X12). X3, X4 and
+X12 belong to the ratings and are not yet in the table.
 
 2. Findings
 -----------
@@ -189,3 +191,58 @@ The table lists each finding with its severity, the fix and the run that covers 
      - moderate
      - The mode is stated outside the specified conditions, with its own stability rows and figures. The RD drop is 0.3 V at 25 uA and 0.6 V at 50 uA.
      - as W6
+   * - W7
+     - pa_bias, pa_feedback, pa_enable, Rin and Cin were undrawn, so every row was met on the schematic while the specification holds its rows on extracted transistors.
+     - serious
+     - Every leaf is drawn by its own gdstk script (pa_input holds Rin and Cin), each with its own configuration, row and planted fault, and the whole amplifier runs every leaf from its C-only extraction.
+     - signoff/pa_input.toml, pa_feedback.toml, pa_bias.toml, pa_enable.toml (drc, lvs, pex, own row, faults); the whole sign-off
+   * - W8
+     - No layout figure showed current density; the drain exit carries 48 mA DC.
+     - moderate
+     - Every layout script prints the worst DC and rms density of its wide nets and via arrays against half the kit's tech LEF figure and exits non-zero over it.
+     - make layout
+   * - X1
+     - With pa_core extracted with resistance, S21 was 11.79 dB at ss_hot and 11.68 dB at ff_hot with 3.0 V, and drawing the other leaves adds resistance of its own.
+     - serious
+     - Three attempts at causes from the gain budget: degeneration 8.0 to 5.5 ohm drawn, Rin of nineteen stripes with the die's own K held at 1.037, and the input match set once more on the fully extracted circuit (failure 51). With every leaf at resistance S21 is 11.39 dB worst, so the row stays pending with its best figure.
+     - make rc (doc/rc.md); signoff/pending rc_s21
+   * - X2
+     - No document gave the cost of each gain lever in S21 and in K.
+     - serious
+     - Each lever was measured on the drawn circuit and tabulated in the datasheet's design notes (section 12): Rin about 0.07 dB for 0.01 of the die's K, Rf the same, Rg 50 to 40 ohm 0.11 to 0.16 dB for 0.022, the degeneration 0.2 dB for 3.4 ohm with no K, the extraction's wiring capacitance about 1 dB.
+     - runs named in the datasheet's section 12; failure 51
+   * - X5
+     - The kit's Magic generator stops a MIM at 30 um, while Cin, Cf and Cdec are larger.
+     - minor
+     - Every MIM is drawn whole, its top plate fed by a via3 array over its whole area (38,809 over each Cin half), and each schematic holds the plates as drawn.
+     - lvs of pa_input, pa_feedback and pa_bias; the scripts' plate counts
+   * - X6
+     - The port note gave a 0.3 V replica drain drop where it is 0.6 V, the drain rating read 11 V for the 10.5 V drain variant, and doc/rc.md named another revision than the README.
+     - minor
+     - Port note and ratings mended; doc/rc.md, the README and the datasheet name the same revisions.
+     - reading the datasheet
+   * - X7
+     - A res_generic_po Rin sized for its heads would leave CI's C-only netlist short of input loss and drop the die's own K in CI.
+     - serious
+     - Rin is parallel res_high_po stripes, whose kit model holds the heads, so the C-only netlist and the silicon hold the same body and heads; only 0.40 ohm of wiring is outside the model by the script's count.
+     - make layout (pa_input counts); the whole sign-off
+   * - X8
+     - Magic extracts with its nominal contact values at every corner, while the slow corners pair high poly.
+     - serious
+     - Every script prints its counts at Magic's low, nominal and high values (the lrhc, default and hrhc variants of its extraction style). The core's source path is 3.8, 5.5 and 7.3 ohm and its gate wiring 4.1, 6.2 and 8.5 ohm.
+     - make layout
+   * - X9
+     - The drain bus taken out at one end would carry 5.3 mA/um at the rated drive against 3.4 mA/um.
+     - serious
+     - The drain leaves the core at both ends of its bus (2.67 mA/um a half at 64 mA, 78% of half the LEF figure), and pa_core's check covers every via array down to mcon. The 6:1 case (93 mA) is printed beside it and exceeds half the figure on the bus (114%) and the source via1 (103%).
+     - make layout
+   * - X10
+     - Rf-Cf at one end of the gate bus and Cin towards RFIN added 0.42 ohm in series against 0.1 ohm.
+     - moderate
+     - pa_input and pa_feedback are each drawn as two mirrored halves about their centre line, to meet the gate bus either side of its centre feed; the drain reaches pa_feedback on met5 alone.
+     - make layout; the macro's placement
+   * - X11
+     - The plan still asked for res_generic_po heads under 5% of the body.
+     - moderate
+     - Replaced by the count: every head goes into its resistor's drawn total by the script's printed count.
+     - make layout; signoff/pending rs_heads_5pct

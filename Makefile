@@ -31,7 +31,7 @@ test: deps
 layout: deps
 	@set -e; for script in $(LAYOUTS); do $(PYTHON) $$script; done
 
-# picture of the drawn core for the documents
+# pictures of the drawn leaves for the documents
 picture: layout
 	klayout -zz -r layout/picture.py
 

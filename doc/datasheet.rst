@@ -26,16 +26,16 @@ lists what changed and why.
      - 16 nfet_g5v0d10v5 unit cells of 25 fingers (5 um, L 0.5 um). The thick-oxide device is the one that takes a 3.6 V drain with a swing above 6 V, and 16 cells carry 48 mA for 13 dBm rather than 1 W.
    * - Ballast
      - 400 ohm and 30 ohm in the base, 3 ohm in the emitter
-     - 50 ohm of gate ballast a cell (43.8 ohm of res_high_po and 6.2 ohm of drawn gate wiring) and 8 ohm of res_generic_po source degeneration. A FET gate draws no DC current, so the gate ballast only spreads the RF drive and damps the gate bus, and the source degeneration alone evens out the cell currents.
+     - 50 ohm of gate ballast a cell (43.8 ohm of res_high_po and 6.2 ohm of drawn gate wiring) and 5.5 ohm of res_generic_po source degeneration as drawn (1.7 ohm of body, 2.4 ohm of heads and 1.3 ohm of source contacts). A FET gate draws no DC current, so the gate ballast only spreads the RF drive and damps the gate bus, and the source degeneration alone evens out the cell currents.
    * - Bias tracking
      - A bias transistor matched to the unit cell follows its Vbe over temperature
-     - A replica of the unit cell (5 fingers against 400, 1:80) tracks the threshold voltage instead of Vbe. It sits in a resistor-ratio feedback mirror: an error amplifier holds the replica drain 0.3 V below the supply, as close to the array drain as the ratio string allows, so channel-length modulation does not break the ratio. Iq is then set by the reference current and a ratio of like resistors.
+     - A replica of the unit cell (5 fingers against 400, 1:80) tracks the threshold voltage instead of Vbe. It sits in a resistor-ratio feedback mirror: an error amplifier holds the replica drain 0.6 V below the supply (one string unit at 0.6 mA), close enough to the array drain that channel-length modulation does not break the ratio. Iq is then set by the reference current and a ratio of like resistors.
    * - Feedback pair
      - Rf 2,200 ohm and Cf 10 pF, collector to base
      - Rf 475 ohm (res_high_po) and Cf 12 pF (cap_mim_m3_1), drain to gate. The FET cells' higher input capacitance needs more feedback current for a low-Q, real input at the gate bus, and their larger gate-drain capacitance needs a more resistive feedback pair for the die to be stable on its own. MIM is the kit's linear capacitor.
    * - Stability
      - Board loss and the feedback pair
-     - A 7.75 ohm res_generic_po input resistor on the die and the feedback pair hold the die's own K above 1 from 100 MHz to 6 GHz between 50 ohm ports, with no board part. Below 100 MHz the die relies on its drain being fed through an inductor (section 6.2).
+     - A 6.93 ohm input resistor of res_high_po stripes on the die and the feedback pair hold the die's own K above 1 from 100 MHz to 6 GHz between 50 ohm ports, with no board part. Below 100 MHz the die relies on its drain being fed through an inductor (section 6.2).
    * - Supply and band
      - 5 V, 900 MHz band, 1 W
      - 3.0 to 3.6 V, -40 to 85 C, 900 MHz (860 to 960 MHz for S11), at least 13 dBm at the drive level.
@@ -84,7 +84,7 @@ The top cell is ``pipadrive`` in netlist/pipadrive.spice.
      - substrate and source returns
    * - RFIN
      - RF input
-     - through Rin (7.75 ohm) and Cin (25 pF) to the gate bus, DC-free
+     - through Rin (6.93 ohm) and Cin (25 pF) to the gate bus, DC-free
    * - DRAIN
      - RF output
      - open drain of the array
@@ -101,13 +101,14 @@ The top cell is ``pipadrive`` in netlist/pipadrive.spice.
 The thick-oxide cells are the devices under the largest stress, because the
 drain swings above the supply while the gate swings the other way. The
 kit's models hold the g5v0d10v5 devices to 5.5 V across the gate oxide
-(gate to source and gate to drain) and 11 V drain to source, and the
+(gate to source and gate to drain) and 10.5 V drain to source, the
+rating that the g5v0d10v5 device's name carries, and the
 ratings below keep every device inside them. The drive bench prints the
 cells' peak gate-drain voltage at each level, read between the drain and
 the gate bus, and the level at which it crosses 5.5 V.
 
 The table gives the ratings. The drive figures come from the drive bench of
-the whole sign-off of revision f1148fe, on the extracted core. The voltage
+the whole sign-off of revision bf1855f, on the extracted leaves. The voltage
 limits are the kit's and were not simulated here.
 
 .. list-table::
@@ -118,11 +119,11 @@ limits are the kit's and were not simulated here.
      - Value
      - Source
    * - Available RF input power, 50 ohm source
-     - 5.5 dBm
-     - drive bench, ff_cold: the cells' gate-drain voltage reaches 5.5 V at 5.59 dBm (6.26 V at 8 dBm). At tt the limit is 7.39 dBm and at ff_hot 6.71 dBm, and the slow corners stay under 5.5 V up to 8 dBm.
+     - 5.4 dBm
+     - drive bench, ff_cold: the cells' gate-drain voltage reaches 5.5 V at 5.47 dBm. At tt the limit is 7.29 dBm and at ff_hot 6.53 dBm, and the slow corners stay under 5.5 V up to 8 dBm. The rating was 5.5 dBm before the leaves were drawn (5.59 dBm at ff_cold, revision f1148fe).
    * - Peak drain voltage
-     - 11 V
-     - kit limit for drain to source; 6.90 V at 8 dBm at ff_cold (drive bench)
+     - 10.5 V
+     - the device's own drain-to-source rating; 6.93 V at 8 dBm at ff_cold (drive bench)
    * - VDD
      - 3.6 V
      - the highest supply that was simulated; the kit rates its thick-oxide devices to 5.5 V
@@ -212,9 +213,9 @@ and the passives' spread.
 -----------------------------
 
 Unless another run is named, every figure in this section comes from the
-whole sign-off of revision f1148fe (`.ci/run` on a clean clone), with
-pa_core simulated from its C-only extraction (Magic) and pa_bias,
-pa_feedback and pa_enable from their schematics. The table gives each row
+whole sign-off of revision bf1855f (`.ci/run` on a clean clone), with
+every leaf (pa_core, pa_input, pa_feedback, pa_bias and pa_enable)
+simulated from its C-only extraction (Magic). The table gives each row
 of the specification and of the project's own configuration at tt and at
 its worst corner. The drive level is 1 dBm available from 50 ohm, and the
 small-signal level -20 dBm. The rows at IREF 25 uA belong to the low-power
@@ -232,128 +233,128 @@ mode of section 6.3, which lies outside the specified conditions.
      - Bench
    * - S21 at 900 MHz
      - at least 12 dB
-     - 13.16
-     - 12.36
+     - 13.34
+     - 12.63
      - ss_hot
      - sparam
    * - S11, worst from 860 to 960 MHz
      - at most -10 dB
-     - -15.48
-     - -12.48
+     - -19.59
+     - -15.57
      - ff_cold
      - sparam
    * - Rollett K, least from 10 MHz to 6 GHz
      - above 1
-     - 1.180
-     - 1.124
+     - 1.182
+     - 1.136
      - ff_cold
      - sparam
    * - abs(delta), greatest from 10 MHz to 6 GHz
      - below 1
-     - 0.899
-     - 0.900
+     - 0.906
+     - 0.907
      - ss_cold
      - sparam
    * - Rollett K with Q-100 board inductors
      - above 1
-     - 1.092
-     - 1.064
+     - 1.087
+     - 1.069
      - ff_cold
      - sparam_q100
    * - abs(delta) with Q-100 board inductors
      - below 1
-     - 0.978
-     - 0.978
+     - 0.979
+     - 0.979
      - ss_hot
      - sparam_q100
    * - Rollett K of the die alone, 100 MHz to 6 GHz
      - above 1
-     - 1.060
-     - 1.038
+     - 1.052
+     - 1.037
      - ss_cold
      - die
    * - abs(delta) of the die alone, 100 MHz to 6 GHz
      - below 1
-     - 0.403
-     - 0.457
+     - 0.414
+     - 0.464
      - ff_cold
      - die
    * - Bias loop phase margin
      - at least 50 deg
-     - 85.5
-     - 80.9
+     - 83.9
+     - 79.2
      - ff_hot
      - loop
    * - Gain after enable, -10 dBm available
      - at least 12 dB
-     - 13.14
-     - 12.34
+     - 13.31
+     - 12.61
      - ss_hot
      - burst
    * - Enable start-up, to within 0.5 dB
      - at most 1000 ns
-     - 162
-     - 183
+     - 184
+     - 210
      - ss_hot
      - burst
    * - Shutdown current, EN low, -10 dBm available
      - at most 10 uA
-     - 0.037
-     - 0.308
+     - 0.06
+     - 0.44
      - ff_hot
      - burst
    * - Settling after a drive step
      - at most 50 ns
-     - 15.8
-     - 21.4
+     - 17.9
+     - 23.8
      - ss_cold
      - step
    * - Output power at the drive level
      - at least 13 dBm
-     - 13.91
+     - 14.07
      - 
      - tt only
      - drive
    * - Gain compression at the drive level
      - at most 1 dB
-     - 0.23
+     - 0.26
      - 
      - tt only
      - drive
    * - Output P1dB of the transistors
      - at least 13 dBm
-     - 17.63
-     - 16.92
+     - 17.58
+     - 16.87
      - ss_hot
      - drive
    * - Idle supply current
      - at most 55 mA
-     - 52.29
+     - 52.36
      - 
      - tt only
      - idle
    * - Iq drift from 25 C, -40 to 85 C
      - at most 6 %
-     - 0.14
+     - 0.16
      - 
      - tt only
      - iq_temp
    * - S21 at 900 MHz, ff_hot at 3.0 V
      - at least 12 dB
      - 
-     - 12.29
+     - 12.53
      - ff_hot, 3.0 V
      - sparam
    * - Bias loop phase margin, ff_hot at 3.0 V
      - at least 50 deg
      - 
-     - 78.4
+     - 76.8
      - ff_hot, 3.0 V
      - loop
    * - Model output P1dB
      - at least 13 dBm
-     - 17.75
-     - 17.00
+     - 17.69
+     - 16.95
      - ss_hot
      - model
    * - Model gain against transistors at the drive level
@@ -364,101 +365,100 @@ mode of section 6.3, which lies outside the specified conditions.
      - model
    * - OIP3 from the model, tones 1 MHz apart (stretch)
      - at least 24 dBm
-     - 29.3
-     - 29.0
+     - 28.9
+     - 28.6
      - ss_hot
      - model
    * - PAE at the transistors' P1dB (stretch)
      - at least 25 %
-     - 27.4
+     - 27.2
      - 
      - tt only
      - drive
    * - Rollett K at IREF 25 uA (low-power mode)
      - above 1
      - 1.191
-     - 1.123
+     - 1.134
      - ff_cold
      - sparam
    * - abs(delta) at IREF 25 uA (low-power mode)
      - below 1
-     - 0.898
-     - 0.899
+     - 0.905
+     - 0.907
      - ss_cold
      - sparam
    * - Bias loop phase margin at IREF 25 uA (low-power mode)
      - at least 50 deg
-     - 79.1
-     - 76.0
+     - 77.9
+     - 74.7
      - ff_hot
      - loop
 
 The same run printed these figures without a limit. The bias loop crosses
-at 29.3 MHz at tt (19.4 MHz at ss_hot, 44.8 MHz at ff_cold). The IREF pin
-falls at most 14 mV below VSS while disabled. The drain peaks at 6.31 V at
-8 dBm available at tt (6.90 V at ff_cold). The replica ratio departs from
-its nominal 80 by 5.97% at tt (idle bench, ratio_error_pct), because the
-replica drain now sits 0.6 V under the array drain. PAE at the
-transistors' P1dB reads 26.5% at ss_hot, 30.5% at ss_cold, 24.5% at ff_hot
-and 27.5% at ff_cold, outside the stretch row's corner.
+at 27.8 MHz at tt (18.4 MHz at ss_hot, 42.7 MHz at ff_cold). The drain
+peaks at 6.34 V at 8 dBm available at tt (6.93 V at ff_cold). The replica
+ratio departs from its nominal 80 by 6.12% at tt (idle bench,
+ratio_error_pct), because the replica drain sits 0.6 V under the array
+drain.
 
-Every figure above is on the C-only extraction of pa_core, which cannot
-see the resistance of its poly, li, contacts and buses. `make rc` at
-revision f1148fe (doc/rc.md) ran the S-parameter benches with pa_core
-extracted with resistance as well. The table gives both.
+Every figure above is on the C-only extraction, which cannot see the
+resistance of poly, li, contacts and buses. `make rc` at revision ebb4124
+(doc/rc.md), whose circuits are those of bf1855f, ran the S-parameter
+benches with every leaf extracted with resistance as well. The table gives
+both.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
    * - Corner
-     - S21 C-only
-     - S21 RC
-     - S11 C-only
-     - S11 RC
-     - Die K C-only
-     - Die K RC
+     - S21, C-only
+     - S21, RC
+     - S11, C-only
+     - S11, RC
+     - Die K, C-only
+     - Die K, RC
    * - tt
-     - 13.16 dB
-     - 12.55 dB
-     - -15.48 dB
-     - -17.94 dB
-     - 1.060
-     - 1.076
+     - 13.34 dB
+     - 12.18 dB
+     - -19.59 dB
+     - -16.64 dB
+     - 1.052
+     - 1.131
    * - ss_hot
-     - 12.36 dB
-     - 11.79 dB
-     - -18.70 dB
-     - -16.97 dB
-     - 1.090
-     - 1.103
+     - 12.63 dB
+     - 11.52 dB
+     - -15.80 dB
+     - -13.88 dB
+     - 1.064
+     - 1.137
    * - ss_cold
-     - 13.83 dB
-     - 13.24 dB
-     - -14.97 dB
-     - -17.60 dB
-     - 1.038
-     - 1.049
+     - 13.99 dB
+     - 12.83 dB
+     - -18.06 dB
+     - -18.52 dB
+     - 1.037
+     - 1.110
    * - ff_cold
-     - 13.68 dB
-     - 13.04 dB
-     - -12.48 dB
-     - -14.46 dB
-     - 1.044
-     - 1.065
+     - 13.85 dB
+     - 12.65 dB
+     - -15.57 dB
+     - -21.38 dB
+     - 1.045
+     - 1.124
    * - ff_hot
-     - 12.39 dB
-     - 11.77 dB
-     - -15.73 dB
-     - -16.90 dB
-     - 1.095
-     - 1.117
+     - 12.64 dB
+     - 11.49 dB
+     - -16.07 dB
+     - -14.90 dB
+     - 1.071
+     - 1.146
 
-With resistance, S21 misses 12 dB at ss_hot and ff_hot (11.68 dB at ff_hot
-with 3.0 V), 0.6 dB under the C-only figure, through the degeneration's
-heads and the source contacts that only the RC netlist sees. The miss is
-listed in signoff/pending. K, abs(delta) and S11 hold with resistance at
-every corner.
+With resistance, S21 misses 12 dB at every corner but tt and ss_cold
+(11.39 dB at ff_hot with 3.0 V), 1.15 dB under the C-only figure. The miss
+is listed in signoff/pending, and section 12 gives its causes and the
+levers tried. K, abs(delta), the die's own K and S11 hold with resistance
+at every corner.
 
 The shutdown row is held with -10 dBm at the input. With 8 dBm available
 and EN low, the RF swing on the clamped gate bus turns the cells on at its
@@ -474,8 +474,7 @@ The sampled figures come from fixed-seed samples of the kit's mismatch
 models, at the corner that each names. Each cell's current is read as the
 drop across its own degeneration, so the cell spread carries that
 resistor's mismatch as well. The 100-sample and corner runs were made at
-revision 9367a9c, whose circuits differ from f1148fe only in the
-degeneration heads.
+revision 9367a9c, before the other leaves were drawn, and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -486,10 +485,10 @@ degeneration heads.
      - Run
    * - Iq sigma over mean, 30 samples (limit 0.03)
      - 0.0151
-     - whole sign-off of f1148fe, tt
+     - whole sign-off of bf1855f, tt
    * - Largest cell departure from the array mean, 30 samples (limit 10 %)
-     - 5.87 %
-     - whole sign-off of f1148fe, tt, sample 16
+     - 6.01 %
+     - whole sign-off of bf1855f, tt, sample 9
    * - Iq sigma over mean, 100 samples
      - 0.0166
      - `make iq_mc_100`, tt
@@ -498,10 +497,10 @@ degeneration heads.
      - `make iq_mc_corners`
    * - Model Iq error term, tt
      - 0.0145
-     - model bench, whole sign-off of f1148fe
+     - model bench, whole sign-off of bf1855f
    * - Model Iq error term at ss_hot, ss_cold, ff_cold, ff_hot
-     - 0.0123, 0.0152, 0.0177, 0.0143
-     - model bench, whole sign-off of f1148fe
+     - 0.0122, 0.0151, 0.0180, 0.0145
+     - model bench, whole sign-off of bf1855f
 
 The error amplifier's offset acts against the drop across RD, so that
 drop is 0.6 V. Runs with one group of devices mismatched at a time
@@ -812,8 +811,7 @@ levels.
 -----------------
 
 The plots are drawn by doc/plots.py (`make plots`) from the whole sign-off
-of revision f1148fe, with pa_core extracted (C-only) and the other blocks
-schematic.
+of revision bf1855f, with every leaf extracted (C-only).
 
 .. figure:: gain_pae.png
 
@@ -836,16 +834,17 @@ schematic.
 ----------------------
 
 The board parts are lumped, with each inductor at Q 20 and each capacitor
-at Q 50 at 900 MHz (benches/board.spice). They were set once with
-sizing/match.py on the extracted core for the worst-case S21 with S11 held
-at every corner and crossing, and are held at every corner. The die is
+at Q 50 at 900 MHz (benches/board.spice). The shunt inductor at RFIN was
+set once with sizing/match.py for the best S11 at tt with every leaf
+extracted, where it gives -19.6 dB, and the choke for PAE with S21 held.
+Both are held at every corner. The die is
 stable on its own from 100 MHz up, so the board is not needed for K.
 
 ::
 
    50 ohm ── 470 pF ──┬── RFIN   DRAIN ──┬── 470 pF ── 50 ohm
                       │                  │
-                    6.0 nH             8.0 nH
+                    5.0 nH             8.0 nH
                       │                  │
                      VSS                VDD
 
@@ -862,7 +861,7 @@ The table lists the values.
      - 470 pF
      - DC block
    * - Shunt inductor at RFIN
-     - 6.0 nH
+     - 5.0 nH
      - tunes out the gate bus seen through Cin, which leaves RFIN near 50 ohm
    * - Choke, VDD to DRAIN
      - 8.0 nH
@@ -877,8 +876,8 @@ The table lists the values.
 The feedback holds the drain's own output impedance near 40 ohm, so the
 output is close to a conjugate match without a step-up. The choke trades
 PAE against S21: 7 nH gives 23.9% at the 1 dB point, 8 nH 26.7% and 10 nH
-30.5%, with the worst S21 at 12.21, 12.18 and 12.08 dB (Design failures,
-section 43). The choke's supply end must be bypassed to VSS, since the die
+30.5%, with the worst S21 at 12.21, 12.18 and 12.08 dB, on the circuits of
+revision 5195a6c (Design failures, section 43). The choke's supply end must be bypassed to VSS, since the die
 relies on the choke below 100 MHz (section 6.2).
 
 10. Conditions of the figures
@@ -919,25 +918,162 @@ each figure.
    * - shutdown_drive
      - EN low, 8 dBm available for 200 ns, supply current over the last 20 ns; no row, run with `make shutdown_drive CORNER=...`
    * - model
-     - DC sweeps of pa_core alone, .op, AC and .noise of the amplifier at 900 MHz, single-level transients as in the drive bench at 3, 5 and 7 dBm (9, 11 and 13 dBm added where the 1 dB point is not yet inside), and one at 1 dBm at tt
+     - DC sweeps of pa_core alone, .op of the amplifier and of single copies of the error amplifier's key devices at its node voltages, AC and .noise of the amplifier at 900 MHz, single-level transients as in the drive bench at 3, 5 and 7 dBm (9, 11 and 13 dBm added where the 1 dB point is not yet inside), and one at 1 dBm at tt
 
 11. Layout
 ----------
 
-pa_core is drawn by layout/pa_core.py and measures 531 by 71.2 um
-(37816 um2). The sixteen cells sit in one row of two mirrored halves, with
-the replica at the centroid and dummies at the ends, and their sources
-return onto a 30 um strap of met3 to met5. Every gate finger is contacted
-at both ends and strapped in metal, and the gate bus is met2 strapped on
-met3 and met4. By the layout script's count each cell has 50 ohm of gate
-resistance (43.8 ohm of res_high_po and 6.2 ohm of wiring) and 8.0 ohm of
-source degeneration (a 3.4 ohm res_generic_po body, 3.4 ohm of heads and
-1.3 ohm of source contacts and strips). In the sign-off of revision f1148fe
-the core had zero DRC errors in Magic and KLayout, matched its schematic in
-netgen, and held S21 at every corner on its own (worst 12.36 dB at
-ss_hot); a replica drawn with the cell's 25 fingers fails LVS as it
-should. The other blocks are not drawn.
+Every leaf is drawn by its own gdstk script in layout/, and the scripts
+share the kit's layer table and device drawings in layout/devices.py. The
+table gives each leaf's size, its matching and its own configuration's row
+in the whole sign-off of revision bf1855f, with the rest of the amplifier at
+schematic level. Every leaf had zero DRC errors in Magic and KLayout,
+matched its schematic in netgen, and its planted layout fault was caught
+by LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 40 32
+
+   * - Cell
+     - Size (um)
+     - Matching as drawn
+     - Own row, worst (corner)
+   * - pa_core
+     - 532.5 x 70.8
+     - one row of two mirrored halves, replica at the centroid, dummies at both ends, mirrored source returns onto a 30 um strap of met3 to met5
+     - core_s21, 12.76 dB (ff_hot)
+   * - pa_input
+     - 163.2 x 96.8
+     - two mirrored halves about the centre line, which meets the gate bus's centre feed; nineteen Rin stripes in one row
+     - input_s21, 13.35 dB (ff_hot)
+   * - pa_feedback
+     - 114.4 x 86.9
+     - two mirrored halves of one Rf stripe over one Cf plate; DRAIN on met5 alone
+     - feedback_die_k, 1.041 (ss_cold)
+   * - pa_bias
+     - 255.2 x 91.0
+     - ratio string in one row with RD in the middle and a dummy at each end; input pair and degeneration as ABBA quads with dummies; load pair, compensation natives and sinks interleaved
+     - bias_pm, 79.2 deg (ff_hot)
+   * - pa_enable
+     - 67.4 x 26.6
+     - RD switch as 12 units of the REF switch's device, REF at their centre
+     - enable_ioff, 0.27 uA (ff_hot)
+
+By the layout script's count each core cell has 50 ohm of gate resistance
+(43.8 ohm of res_high_po and 6.2 ohm of wiring) and 5.5 ohm of source
+degeneration (a 1.7 ohm res_generic_po body, 2.4 ohm of heads counted as
+ladders of contact rows, and 1.3 ohm of source contacts and strips). At
+Magic's low and high contact values the source path is 3.8 and 7.3 ohm and
+the gate 47.9 and 52.3 ohm. The input's wiring outside the res_high_po
+model is 0.37 ohm (0.29 to 0.51), the feedback pair's 2.62 ohm (1.98 to
+3.79), and every MIM top plate is fed by a via3 array over its whole area.
+Each script also prints the current density of its wide nets and via
+arrays against half the kit's tech LEF figure, and fails over it. The
+core's drain leaves at both ends of its bus, which carries 2.67 mA/um a
+half at the 64 mA that the rated drive draws at ff_cold (78% of half the
+figure). Under a 6:1 load mismatch (93 mA) the bus would reach 114% and
+the source strips' via1 103%, which the ratings under mismatch must cover.
 
 .. figure:: pa_core_layout.png
 
    pa_core as drawn (`make picture`).
+
+.. figure:: leaves_layout.png
+
+   pa_input, pa_feedback, pa_bias and pa_enable as drawn, left to right at
+   one scale (`make picture`).
+
+12. Design notes: the gain on silicon
+-------------------------------------
+
+CI signs off the C-only extraction, which cannot see the resistance of
+poly, li, contacts and buses. `make rc` at revision ebb4124 (doc/rc.md)
+ran sparam and die at the five corners with every leaf extracted both
+ways. The table gives the worst figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - C-only
+     - With resistance
+   * - S21, ss_hot
+     - 12.63 dB
+     - 11.52 dB
+   * - S21, ff_hot
+     - 12.64 dB
+     - 11.49 dB
+   * - S21, ff_hot at 3.0 V
+     - 12.53 dB
+     - 11.39 dB
+   * - S11, worst
+     - -15.57 dB (ff_cold)
+     - -13.88 dB (ss_hot)
+   * - K, Q-20 board
+     - 1.136 (ff_cold)
+     - 1.286 (ff_cold)
+   * - Die's own K
+     - 1.037 (ss_cold)
+     - 1.110 (ss_cold)
+
+With resistance S21 misses 12 dB by up to 0.61 dB and the 12.2 dB that
+the plan holds on silicon by up to 0.81 dB, so the item stands in
+signoff/pending with this figure. About 0.4 dB of the 1.15 dB between the
+two extractions is in pa_input, where Magic joins both Cin plates at one
+point and routes every Rin stripe's current along its head bar and li,
+reading 8.9 ohm from RFIN to the plates against 7.65 ohm of stripes (the
+script counts 0.37 ohm of wiring). The rest is the core's source path and
+gate wiring.
+
+Each lever of the gain budget was measured on the drawn circuit, in runs
+on copies of the project outside CI. The table gives its cost in S21 and
+in the die's own K, and the run that measured it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 20 28
+
+   * - Lever
+     - S21
+     - Die's own K
+     - Run
+   * - Rin 7.75 to 5.07 ohm
+     - +0.89 dB ss_hot, +0.72 dB ff_hot at 3.0 V
+     - -0.115 (ss_cold)
+     - sparam and die, pa_core at "rc", revision 0eac9de
+   * - Rf 475 to 496 ohm
+     - +0.10 to +0.12 dB
+     - -0.015
+     - as above
+   * - Rg 50 to 40 ohm a cell
+     - +0.11 to +0.16 dB
+     - -0.022
+     - schematic with the drawn totals, revision 0eac9de
+   * - 30 fingers a cell in place of 25, same current
+     - 0.00 to +0.07 dB
+     - -0.022
+     - as above
+   * - Degeneration 8.0 to 4.6 ohm drawn
+     - +0.20 dB ss_hot, +0.18 dB ff_hot at 3.0 V
+     - +0.006
+     - sparam and die, pa_core at "rc", revision 0eac9de with the wider stripes
+   * - The core's gate-to-drain wiring (175 fF) taken out
+     - +0.55 dB ss_hot
+     - not run
+     - C-only netlist with those capacitors removed, revision 0eac9de
+   * - The cells' gate-node wiring to VSS and sources (490 fF) taken out
+     - +0.39 dB ss_hot
+     - not run
+     - as above
+   * - The Cin bottom plates' substrate capacitance taken out
+     - +0.18 dB tt
+     - not run
+     - C-only netlist, pa_input extracted, revision 3f7b7f9
+
+Rin and Rf each give about 0.07 dB for 0.01 of the die's own K, so with
+the die's K held at 1.037 neither can close the gap, and the wiring
+capacitance lies mostly in the contacts and strips beside each finger,
+which the device needs. Design failures, section 51, records the three
+attempts.

@@ -52,58 +52,77 @@ supply edge.
 ## 3. Blocks
 
 Each leaf block is one hand-written SPICE subcircuit in netlist/, with the
-reason for each size beside the device.
+reason for each size beside the device, and each is drawn by its own short
+gdstk script in layout/. The scripts share one module, layout/devices.py,
+which holds the kit's layer table and the few device drawings they have in
+common: the thick-oxide fet with shared strips and gates contacted and
+strapped at both ends, the res_high_po and res_generic_po stripes with their
+head counts, and the MIM with a via3 array over its top plate. `make layout`
+builds every leaf into build/gds/.
 
-| Cell        | Contents                                                                                                                                                                                                  |
-|-------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| pa_core     | 16 unit cells of 25 fingers (5 um, L 0.5 um) with 43.8 ohm res_high_po gate ballast (50 ohm with the drawn gate wiring) and 8 ohm res_generic_po degeneration, the replica (5 fingers, ballast and degeneration 5 times a cell's), edge dummies |
-| pa_bias     | res_high_po ratio string of 5.73 by 16.3 um units (Rref 12 units, RD 1 unit, 0.6 V on RD) with a native common-gate device between the string and the IREF pin, two-stage error amplifier with cascode (indirect) Miller compensation of 1.06 pF, native source follower with a 0.5 mA sink, Cdec, Rfeed |
-| pa_feedback | Rf 475 ohm (res_high_po) in series with Cf 12 pF (cap_mim_m3_1), DRAIN to GATE                                                                                                                           |
-| pa_enable   | EN level shifter, 3.3 V inverters, clamps of A, VBIAS and IREF to VSS, supply switches                                                                                                                    |
+The table lists the leaves as drawn.
 
-The top level adds Rin (7.75 ohm, res_generic_po) and Cin (25 pF,
-cap_mim_m3_1) in series between RFIN and the gate bus. Rin is the die's own
-in-band loss, and with Rf it keeps the die stable on its own from 100 MHz to
-6 GHz between 50 ohm ports. The board networks (a shunt inductor at RFIN
-behind a DC block, the choke and output DC block, Q 20 inductors and Q 50
-capacitors) are in benches/board.spice, with the inductor Q as a
-parameter. The board values were set once on the extracted core with
-sizing/match.py, which embeds the die's two-port at each corner in the board,
-and are held at every corner. The gm/ID tables behind the sizes are printed by
-`make sizing`.
+| Cell        | Contents                                                                                                                        | Size (um)     | Matching as drawn |
+|-------------|---------------------------------------------------------------------------------------------------------------------------------|---------------|-------------------|
+| pa_core     | 16 unit cells of 25 fingers (5 um, L 0.5 um), 43.8 ohm res_high_po gate ballast (50 ohm with the gate wiring), res_generic_po degeneration of 5.5 ohm drawn, the replica (5 fingers, ballast and degeneration 5 times a cell's), edge dummies | 532.5 x 70.8 | one row of two mirrored halves, replica at the centroid, dummies at both ends, mirrored source returns |
+| pa_input    | Rin of nineteen res_high_po stripes (6.93 ohm) and Cin of two 12.5 pF cap_mim_m3_1 halves, RFIN to GATE                          | 163.2 x 96.8  | two mirrored halves about the centre line, which meets the gate bus's centre feed |
+| pa_feedback | Rf 475 ohm (two res_high_po stripes) in series with Cf 12 pF (two cap_mim_m3_1), DRAIN to GATE                                   | 114.4 x 86.9  | two mirrored halves about the centre line; DRAIN on met5 alone |
+| pa_bias     | res_high_po ratio string (Rref 12 units, RD 1 unit, 0.6 V on RD), native common gate under the string, two-stage error amplifier with cascode Miller compensation of 1.06 pF, native follower with a 0.5 mA sink, Cdec, Rfeed | 255.2 x 91.0 | string in one row with RD in the middle and a dummy at each end; input pair and its degeneration as ABBA quads with dummies; load pair, compensation natives and sinks interleaved |
+| pa_enable   | EN level shifter, 3.3 V inverters, clamps of A, VBIAS and IREF to VSS, supply switches                                           | 67.4 x 26.6   | RD switch as 12 units of the REF switch's device, REF at their centre |
 
-pa_core is drawn by layout/pa_core.py (gdstk) and built into
-build/gds/pa_core.gds by `make layout`. The sixteen cells sit in one row of
-two mirrored halves, with the replica at the centroid and a two-finger dummy
-at each end. Each cell has its five Rg stripes above it and its five Rs
-stripes below it. Every gate finger is contacted at both ends, and each
-end's contact bar is tapped between the strips by met1 pads that rise to a
-met2 strap. The drain end has one contact row, narrow pads and a 0.5 um
-strap, because the drain strips cross it. Each Rs head carries four rows of
-contacts. The sources return through Rs onto a 30 um VSS strap of met3,
-met4 and met5 (103 mohm a half), which leaves the end cell 1.32 mV above
-the centre, and the gate bus is met2 strapped on met3 and met4. Each cell's
-source node carries a label with its schematic name, so benches can probe it
-on the extracted core. The core measures 531 by 71.2 um.
-doc/pa_core_layout.png is written by `make picture`.
+Rin is the die's own in-band loss, and with Rf it keeps the die stable on
+its own from 100 MHz to 6 GHz between 50 ohm ports. Rin is drawn in
+res_high_po, whose kit model holds its heads, so the C-only netlist that CI
+signs off and the silicon hold the same input loss. The board networks (a
+shunt inductor at RFIN behind a DC block, the choke and output DC block,
+Q 20 inductors and Q 50 capacitors) are in benches/board.spice, with the
+inductor Q as a parameter. The input shunt inductor was set once for the
+best S11 at tt with every leaf extracted (`python3 sizing/match.py
+--extracted build/extracted`), and is held at every corner. The gm/ID tables
+behind the sizes are printed by `make sizing`.
+
+Every leaf has its own configuration (signoff/pipadrive_core.toml and
+signoff/pa_input.toml, pa_feedback.toml, pa_bias.toml and pa_enable.toml)
+of kind analog, which holds that leaf's layout to zero DRC errors in Magic
+and KLayout and an LVS match in netgen, simulates its C-only extraction
+loaded by the rest of the amplifier at schematic level, and brings one
+planted layout fault. The whole amplifier (signoff/pipadrive.toml) runs
+every leaf from its C-only extraction. The table gives each leaf's own row
+and fault.
+
+| Configuration | Own row                                   | Planted fault, caught by           |
+|---------------|-------------------------------------------|------------------------------------|
+| pipadrive_core| core_s21, S21 of at least 12 dB           | replica drawn with 25 fingers, LVS |
+| pa_input      | input_s21, S21 of at least 12 dB          | one Cin half left off the GATE strap, LVS |
+| pa_feedback   | feedback_die_k, the die's own K above 1   | Cf drawn at half its area, LVS     |
+| pa_bias       | bias_pm, phase margin of at least 50 deg  | Cc drawn at a tenth of its width, LVS |
+| pa_enable     | enable_ioff, at most 10 uA with EN low    | RD switch drawn with 11 units, LVS |
 
 CI extracts capacitance only, which cannot see poly, li, contact or bus
-resistance, so the script prints its own count of them, given in the table
-below. A res_generic_po head is a ladder of contact rows on 48.2 ohm poly
-and cannot fall below about 39 ohm um over the stripe's width, so the body
-is sized for a drawn degeneration of 8 ohm with the heads counted in.
-`make rc` runs the S-parameter benches with pa_core extracted both ways.
+resistance, so each script prints its own count of them at Magic's low,
+nominal and high contact values, and the current density of its wide nets
+and via arrays against half the kit's tech LEF figure, and fails on an
+overload. The core's drain leaves at both ends of its bus, which then
+carries 2.67 mA/um a half at the 64 mA of the rated drive at ff_cold (78% of
+half the figure). A res_generic_po head is a ladder of contact rows on
+48.2 ohm poly and cannot fall below about 39 ohm um over the stripe's
+width, so the degeneration body is sized with the heads counted in. The
+table gives the core's counts, from `make layout` at the final revision.
 
-| Path, a unit cell | Parts (ohm)                                                                   | Total      |
-|-------------------|-------------------------------------------------------------------------------|------------|
-| Gate              | Rg 43.8, finger ends 2.53, finger poly 1.61, straps 0.54, lane 1.51           | 50.0 ohm   |
-| Source            | body 3.37, heads 3.35, diffusion contacts 1.02, strips and vias 0.31          | 8.04 ohm   |
-| Gate bus          | met2, met3 and met4, 1.26 ohm end to end                                      | 0.21 ohm fed at the centre |
+| Path, a unit cell | Parts at nominal values (ohm)                                             | Low, nominal, high |
+|-------------------|---------------------------------------------------------------------------|--------------------|
+| Gate              | Rg 43.8, finger ends 2.53, finger poly 1.61, straps 0.54, lane 1.51       | 47.9, 50.0, 52.3 ohm |
+| Source            | body 1.72, heads 2.42, diffusion contacts 1.02, strips and vias 0.31      | 3.8, 5.5, 7.3 ohm  |
+| Gate bus          | met2, met3 and met4, 1.26 ohm end to end                                  | 0.21 ohm fed at the centre |
 
 ![pa_core layout](doc/pa_core_layout.png)
 
+![pa_input, pa_feedback, pa_bias and pa_enable, left to right, at one scale](doc/leaves_layout.png)
+
+Both pictures are written by `make picture`.
+
 The link-budget model in model/ is the `model` bench, a command that
-simulates its own runs at each corner through the same extracted core. It
+simulates its own runs at each corner through the same extracted leaves. It
 splits the small-signal S21 into the input mismatch, the input network's
 loss, the die's power gain and the output network's loss, and fits a
 complex polynomial core (AM-AM and AM-PM) to single-level transients at 3,
@@ -111,104 +130,110 @@ complex polynomial core (AM-AM and AM-PM) to single-level transients at 3,
 two tones 1 MHz apart and the gain at the 1 dBm drive level, and a
 transistor run at that level, which the fit never used, gives the gain
 error. DC sweeps of pa_core alone give the array's gm/ID and knee, an .op of
-the amplifier gives the bias loop's device gm, and with the kit's mismatch
-coefficients they sum to an Iq error term. Output noise and the noise figure
+the amplifier gives the bias loop's node voltages, single copies of the
+error amplifier's key devices held at those voltages give their gm (the
+extracted bias block has one device a finger under new names), and with the
+kit's mismatch coefficients they sum to an Iq error term. Output noise and the noise figure
 come from .noise, beside a check that the poly resistors make their thermal
 noise. doc/datasheet.rst holds the figures.
 
 ## 4. Results
 
 Every figure in this table comes from the whole sign-off (`.ci/run`, which
-runs `signoff run` of both configurations) on a clean clone of revision
-f1148fe, over the five corners of the locked limits and 30 fixed-seed
-mismatch samples. pa_core is simulated from its C-only extraction (Magic),
-and pa_bias, pa_feedback and pa_enable from their schematics, which is why
-signoff words each status as "met on the schematic". Every row is met, and
-both stretch rows are met. doc/datasheet.rst gives the figures in full,
-with the model's link budget and the plots.
+runs `signoff run` of every configuration) on a clean clone of revision
+bf1855f, over the five corners of the locked limits and 30 fixed-seed
+mismatch samples. Every leaf (pa_core, pa_input, pa_feedback, pa_bias and
+pa_enable) is simulated from its C-only extraction (Magic), and signoff
+ran the mismatch rows on the same extracted netlists, where the
+specification names the schematic. Every row is met, and both stretch rows
+are met. Later revisions change the second circuit fault's patch and the
+documents only. doc/datasheet.rst gives the figures in full, with the
+model's link budget and the plots.
 
 | Figure                                   | Limit           | tt     | Worst  | At                  |
 |------------------------------------------|-----------------|--------|--------|---------------------|
-| sparam.s21_db                            | at least 12 dB  | 13.16 | 12.36 | ss_hot |
-| sparam.s11_worst_db                      | at most -10 dB  | -15.48 | -12.48 | ff_cold |
-| sparam.k_min                             | above 1         | 1.180 | 1.124 | ff_cold |
-| sparam.delta_max                         | below 1         | 0.899 | 0.900 | ss_cold |
-| die.k_min (own row)                      | above 1         | 1.060 | 1.038 | ss_cold |
-| die.delta_max (own row)                  | below 1         | 0.403 | 0.457 | ff_cold |
-| loop.pm_deg                              | at least 50 deg | 85.5 | 80.9 | ff_hot |
-| burst.gain_db                            | at least 12 dB  | 13.14 | 12.34 | ss_hot |
-| burst.startup_ns                         | at most 1000 ns | 162 | 183 | ss_hot |
-| burst.ioff_ua                            | at most 10 uA   | 0.04 | 0.31 | ff_hot |
-| step.settle_ns                           | at most 50 ns   | 15.8 | 21.4 | ss_cold |
-| drive.pout_dbm                           | at least 13 dBm | 13.91 | | tt only |
-| drive.compression_db                     | at most 1 dB    | 0.23 | | tt only |
-| idle.idd_ma                              | at most 55 mA   | 52.29 | | tt only |
-| iq_temp.drift_pct                        | at most 6 %     | 0.14 | | tt only |
+| sparam.s21_db                            | at least 12 dB  | 13.34 | 12.63 | ss_hot |
+| sparam.s11_worst_db                      | at most -10 dB  | -19.59 | -15.57 | ff_cold |
+| sparam.k_min                             | above 1         | 1.182 | 1.136 | ff_cold |
+| sparam.delta_max                         | below 1         | 0.906 | 0.907 | ss_cold |
+| die.k_min (own row)                      | above 1         | 1.052 | 1.037 | ss_cold |
+| die.delta_max (own row)                  | below 1         | 0.414 | 0.464 | ff_cold |
+| loop.pm_deg                              | at least 50 deg | 83.9 | 79.2 | ff_hot |
+| burst.gain_db                            | at least 12 dB  | 13.31 | 12.61 | ss_hot |
+| burst.startup_ns                         | at most 1000 ns | 184 | 210 | ss_hot |
+| burst.ioff_ua                            | at most 10 uA   | 0.06 | 0.44 | ff_hot |
+| step.settle_ns                           | at most 50 ns   | 17.9 | 23.8 | ss_cold |
+| drive.pout_dbm                           | at least 13 dBm | 14.07 | | tt only |
+| drive.compression_db                     | at most 1 dB    | 0.26 | | tt only |
+| idle.idd_ma                              | at most 55 mA   | 52.36 | | tt only |
+| iq_temp.drift_pct                        | at most 6 %     | 0.16 | | tt only |
 | iq_mc.iq_ma, sigma/mean                  | at most 0.03    | 0.0151 | | tt, 30 samples |
-| iq_mc.cell_dev_pct                       | at most 10 %    | | 5.87 | tt, sample 16 |
-| drive.p1db_out_dbm (own row)             | at least 13 dBm | 17.63 | 16.92 | ss_hot |
-| sparam_q100.k_min (own row)              | above 1         | 1.092 | 1.064 | ff_cold |
-| sparam_q100.delta_max (own row)          | below 1         | 0.978 | 0.978 | ss_hot |
-| sparam.s21_db at 3.0 V (own row)         | at least 12 dB  |  | 12.29 | ff_hot, 3.0 V |
-| loop.pm_deg at 3.0 V (own row)           | at least 50 deg |  | 78.4 | ff_hot, 3.0 V |
-| sparam.k_min at 25 uA (own row)          | above 1         | 1.191 | 1.123 | ff_cold |
-| sparam.delta_max at 25 uA (own row)      | below 1         | 0.898 | 0.899 | ss_cold |
-| loop.pm_deg at 25 uA (own row)           | at least 50 deg | 79.1 | 76.0 | ff_hot |
-| model.p1db_dbm                           | at least 13 dBm | 17.75 | 17.00 | ss_hot |
+| iq_mc.cell_dev_pct                       | at most 10 %    | | 6.01 | tt, sample 9 |
+| drive.p1db_out_dbm (own row)             | at least 13 dBm | 17.58 | 16.87 | ss_hot |
+| sparam_q100.k_min (own row)              | above 1         | 1.087 | 1.069 | ff_cold |
+| sparam_q100.delta_max (own row)          | below 1         | 0.979 | 0.979 | ss_hot |
+| sparam.s21_db at 3.0 V (own row)         | at least 12 dB  |  | 12.53 | ff_hot, 3.0 V |
+| loop.pm_deg at 3.0 V (own row)           | at least 50 deg |  | 76.8 | ff_hot, 3.0 V |
+| sparam.k_min at 25 uA (own row)          | above 1         | 1.191 | 1.134 | ff_cold |
+| sparam.delta_max at 25 uA (own row)      | below 1         | 0.905 | 0.907 | ss_cold |
+| loop.pm_deg at 25 uA (own row)           | at least 50 deg | 77.9 | 74.7 | ff_hot |
+| model.p1db_dbm                           | at least 13 dBm | 17.69 | 16.95 | ss_hot |
 | model.gain_error_db                      | at most 0.5 dB  | 0.03 | | tt only |
-| model.oip3_dbm (stretch)                 | at least 24 dBm | 29.3 | 29.0 | ss_hot |
-| drive.pae_pct (stretch)                  | at least 25 %   | 27.4 | | tt only |
+| model.oip3_dbm (stretch)                 | at least 24 dBm | 28.9 | 28.6 | ss_hot |
+| drive.pae_pct (stretch)                  | at least 25 %   | 27.2 | | tt only |
 
 The drive level is 1 dBm available from a 50 ohm source, and the
 small-signal level -20 dBm. The die rows hold K and abs(delta) of the die
 alone between 50 ohm ports from 100 MHz to 6 GHz, with no board part. The
 Q-100 rows hold them with the board's inductors at Q 100. The 25 uA rows
 hold the low-power mode, which lies outside the specified conditions. The
-same run printed these figures without a limit at tt: loop.ugf_mhz 29.3
-(19.4 at ss_hot, 44.8 at ff_cold), drive.peak_drain_v 6.31 V (6.90 V at
-ff_cold), drive.rated_drive_dbm 7.39 (5.59 at ff_cold, where the cells'
-gate-drain voltage reaches 5.5 V), model.noise_figure_db 4.18 and
-idle.ratio_error_pct 5.97%. The planted fault of the reference string with
-3 units in place of 12 fails model_p1db, and the Miller capacitor drawn at
-a tenth of its width fails the phase-margin row.
+same run printed these figures without a limit at tt: loop.ugf_mhz 27.8
+(18.4 at ss_hot, 42.7 at ff_cold), drive.peak_drain_v 6.34 V (6.93 V at
+ff_cold), drive.rated_drive_dbm 7.29 (5.47 at ff_cold, where the cells'
+gate-drain voltage reaches 5.5 V), model.noise_figure_db 4.42 and
+idle.ratio_error_pct 6.12%. The Miller capacitor drawn at a tenth of its
+width fails the phase-margin row in that run. Its second circuit fault, a
+replica of 20 fingers, left the model without a settled figure at ff_cold,
+so it was not counted as caught. It was replaced by a replica of 15 fingers
+in both layout and schematic, which fails model_p1db at every corner
+(11.6 to 12.6 dBm, runs at revision bf1855f with the patch applied).
 
-The core's own configuration (signoff/pipadrive_core.toml) ended in SIGNOFF
-PASS in the same run: zero DRC errors in Magic and KLayout, an LVS match in
-netgen, core_s21 met at every corner (worst 12.36 dB at ss_hot), the layout
-fault caught, and an area of 37816 um2. The whole-amplifier configuration
-also ended in SIGNOFF PASS. CI took 1961 s on 8 cores.
+Each leaf's own configuration ended in SIGNOFF PASS in the same run, with
+zero DRC errors in Magic and KLayout, an LVS match in netgen, its own row
+met at every corner and its layout fault caught (section 3 and
+doc/datasheet.rst, section 11). CI took 969 s on 8 cores.
 
 ### 4.1 With resistance
 
 C-only extraction cannot see the resistance of poly, li, contacts and
-buses. `make rc` at revision f1148fe (doc/rc.md) ran sparam and die at the
-five corners with pa_core extracted both ways. The table gives the worst
-figures.
+buses. `make rc` at revision ebb4124 (doc/rc.md), whose circuits are those
+of bf1855f, ran sparam and die at the five corners with every leaf
+extracted both ways. The table gives the worst figures.
 
 | Figure              | C-only           | With resistance  |
 |---------------------|------------------|------------------|
-| S21, ss_hot         | 12.36 dB         | 11.79 dB         |
-| S21, ff_hot         | 12.39 dB         | 11.77 dB         |
-| S21, ff_hot at 3.0 V| 12.29 dB         | 11.68 dB         |
-| S11, worst          | -12.48 dB ff_cold| -14.46 dB ff_cold|
-| K, Q-20 board       | 1.124 ff_cold    | 1.156 ff_cold    |
-| Die K               | 1.038 ss_cold    | 1.049 ss_cold    |
+| S21, ss_hot         | 12.63 dB         | 11.52 dB         |
+| S21, ff_hot         | 12.64 dB         | 11.49 dB         |
+| S21, ff_hot at 3.0 V| 12.53 dB         | 11.39 dB         |
+| S11, worst          | -15.57 dB ff_cold| -13.88 dB ss_hot |
+| K, Q-20 board       | 1.136 ff_cold    | 1.286 ff_cold    |
+| Die K               | 1.037 ss_cold    | 1.110 ss_cold    |
 
-With resistance S21 misses 12 dB by up to 0.32 dB at the hot corners. The
-0.6 dB between the two extractions is the degeneration's heads and the
-source contacts, which only the RC netlist sees, and the miss is listed in
-signoff/pending. Magic's RC extraction gathers each head's contacts into
-one node, which reads high on long heads (Design failures, section 40), so
-the heads were cut to four contact rows, where the lumped and the ladder
-counts agree.
+With resistance S21 misses 12 dB by up to 0.61 dB, and the item stands in
+signoff/pending with three recorded attempts (Design failures, section
+51). About 0.4 dB of the 1.15 dB between the two extractions is in
+pa_input, where Magic's network joins both Cin plates at one point and
+reads 8.9 ohm from RFIN to the plates against 7.65 ohm of stripes; the
+rest is the core's source path and gate wiring. The gain levers and their
+cost in the die's own K are tabulated in doc/datasheet.rst, section 12.
 
 ### 4.2 Mismatch and power modes
 
 Iq sigma over mean is 0.0166 over 100 samples at tt (`make iq_mc_100`) and
 0.0140 to 0.0192 over 30 samples at the other corners
 (`make iq_mc_corners`), both at revision 9367a9c, whose circuits differ
-from f1148fe only in the degeneration heads. The model's Iq term is 0.0145
-at tt. doc/iq_contributors.md lists each device group's share, led by the
+from f1148fe only in the degeneration heads, and were not rerun on the
+drawn leaves. The model's Iq term was 0.0145 at tt there. doc/iq_contributors.md lists each device group's share, led by the
 error amplifier's load pair and the replica. IREF sets Iq at 960 x IREF,
 and doc/datasheet.rst (section 6.3) tabulates the figures at 25, 35 and
 50 uA.
@@ -235,11 +260,10 @@ make benches
 make test
 ```
 
-`make signoff` builds the layout and runs the whole sign-off: first
-signoff/pipadrive_core.toml (DRC, LVS and extraction of pa_core, the locked
-core_s21 row and the layout fault), then signoff/pipadrive.toml (every bench
-at every corner on the extracted core, the mismatch samples and the circuit
-fault). `make pending` prints what is still open, and `make BENCH
+`make signoff` builds the layout and runs the whole sign-off: first each
+leaf's own configuration (DRC, LVS and extraction of that leaf, its row and
+its layout fault), then signoff/pipadrive.toml (every bench at every corner
+on the extracted leaves, the mismatch samples and the circuit faults). `make pending` prints what is still open, and `make BENCH
 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which calls
 `make test`, then `make signoff`, then prints signoff/pending.
 
@@ -252,9 +276,9 @@ These targets run outside CI, and their results are recorded:
 | `iq_mc_corners` | the mismatch bench with 30 fixed seeds at the four other corners            |
 | `iq_groups`  | the mismatch bench with one device group mismatched at a time, into doc/iq_contributors.md |
 | `modes`      | idle, iq_mc, sparam and drive at IREF 25, 35 and 50 uA at tt, and sparam at the other corners |
-| `rc`         | sparam and die at the five corners with pa_core extracted for capacitance only and with resistance, into doc/rc.md |
+| `rc`         | sparam and die at the five corners with every leaf extracted for capacitance only and with resistance, into doc/rc.md |
 | `sizing`     | the gm/ID tables at tt                                                         |
-| `picture`    | doc/pa_core_layout.png from the built GDS                                      |
+| `picture`    | doc/pa_core_layout.png and doc/leaves_layout.png from the built GDS            |
 | `plots`      | the datasheet's plots from a whole sign-off run, `make plots RUN=build/signoff/pipadrive LABEL="..."` |
 | `shutdown_drive` | supply current and isolation with EN low and 8 dBm available, one corner (`CORNER=`) |
 | `supply`     | VDD-to-VBIAS gain and the 5 ns and 100 ns supply steps, one corner            |

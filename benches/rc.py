@@ -10,8 +10,7 @@ Usage: python3 benches/rc.py [JOBS]
 
 Parasitics cannot be set on the command line, and an included file cannot
 override them, so build/rc/pipadrive_rc.toml is a copy of
-signoff/pipadrive.toml with every drawn cell's parasitics set to "rc",
-except the cells in C_ONLY, whose resistance the layout scripts count.
+signoff/pipadrive.toml with every drawn cell's parasitics set to "rc".
 """
 import os
 import re
@@ -31,24 +30,12 @@ CORNERS = ['tt', 'ss_hot', 'ss_cold', 'ff_cold', 'ff_hot']
 COLUMNS = [('s21_db', 'S21 dB', 0.2), ('s11_worst_db', 'S11 dB', 0.2),
            ('k_min', 'K', 0.02), ('delta_max', 'abs(delta)', 0.02)]
 
-# Magic's resistance extraction fails on a cell with no MOS, so these stay
-# at "c" and their heads, plates and straps are counted by their scripts.
-C_ONLY = set()
-
-CELL = re.compile(r'^\[\[cell\]\]\s*\nname\s*=\s*"(\w+)"(.*?)^(parasitics\s*=\s*)"c"',
-                  re.MULTILINE | re.DOTALL)
+PARASITICS = re.compile(r'^(parasitics\s*=\s*)"c"', re.MULTILINE)
 
 
 def write_config():
     text = SOURCE.read_text()
-
-    def switch(match):
-        if match.group(1) in C_ONLY:
-            return match.group(0)
-        return match.group(0)[:-3] + '"rc"'
-
-    copied = CELL.sub(switch, text)
-    count = copied.count('"rc"')
+    copied, count = PARASITICS.subn(r'\1"rc"', text)
     if count == 0:
         sys.exit(f'rc: no drawn cell with parasitics "c" in {SOURCE}')
     BUILD.mkdir(parents=True, exist_ok=True)

@@ -391,8 +391,8 @@ def group_marker(sheet, x0, x1, y0, l):
     sheet.rect(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y0 + length + 0.11)
 
 
-def series(sheet, x0, y0, w, l, stripes, start_top):
-    """res_high_po stripes in series, heads linked on met1 in turn.
+def stripe_row(sheet, x0, y0, w, l, stripes):
+    """res_high_po stripes side by side under one marker, heads unjoined.
 
     Returns each stripe's x with its bottom and top head boxes.
     """
@@ -402,6 +402,15 @@ def series(sheet, x0, y0, w, l, stripes, start_top):
         _, bottom, upper = draw_high_po(sheet, x, y0, w, l)
         heads.append((x, bottom, upper))
     group_marker(sheet, x0, heads[-1][0] + w, y0, l)
+    return heads
+
+
+def series(sheet, x0, y0, w, l, stripes, start_top):
+    """res_high_po stripes in series, heads linked on met1 in turn.
+
+    Returns each stripe's x with its bottom and top head boxes.
+    """
+    heads = stripe_row(sheet, x0, y0, w, l, stripes)
     for k in range(stripes - 1):
         at_bottom = (k % 2 == 0) == start_top
         box = 1 if at_bottom else 2
@@ -425,13 +434,7 @@ def resistor_row(top):
     top.rect(MET1, a[2] - 0.1, b[1], b[0] + 0.1, b[3])
     feed = draw_high_po(top, 125.0, Y_RES, FEED_W, FEED_L)
 
-    string_x = 159.7
-    units = []
-    for k in range(15):
-        x = string_x + k * (UNIT_W + RES_GAP)
-        _, bottom, upper = draw_high_po(top, x, Y_RES, UNIT_W, UNIT_L)
-        units.append((x, bottom, upper))
-    group_marker(top, string_x, units[-1][0] + UNIT_W, Y_RES, UNIT_L)
+    units = stripe_row(top, 159.7, Y_RES, UNIT_W, UNIT_L, 15)
     chain = REF_CHAIN
     for k, (i, j) in enumerate(zip(chain, chain[1:])):
         box = 1 if k % 2 == 0 else 2
@@ -467,14 +470,7 @@ def degeneration(top):
     tail leaves at the top of the second halves, and each pair's midpoint
     is linked along the bottom.
     """
-    x0 = 214.3
-    stripes = []
-    for k in range(6):
-        x = x0 + k * (DEG_W + RES_GAP)
-        _, bottom, upper = draw_high_po(top, x, DEG_BOTTOM, DEG_W, DEG_L)
-        stripes.append((x, bottom, upper))
-    group_marker(top, x0, stripes[-1][0] + DEG_W, DEG_BOTTOM, DEG_L)
-    dummy_l, n1, p1, p2, n2, dummy_r = stripes
+    dummy_l, n1, p1, p2, n2, dummy_r = stripe_row(top, 214.3, DEG_BOTTOM, DEG_W, DEG_L, 6)
     top.rect(MET1, p1[1][2] - 0.1, p1[1][1], p2[1][0] + 0.1, p1[1][3])
     top.rect(MET1, p2[2][2] - 0.1, p2[2][1], n2[2][0] + 0.1, p2[2][3])
     link = (DEG_BOTTOM + 0.3, DEG_BOTTOM + 1.1)

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # devices.py  Layers and device drawings shared by the layout scripts
 # ------------------------------------------------------------------
+import math
 import os
 import pathlib
 import re
@@ -403,6 +404,29 @@ def draw_mim(sheet, x0, y0, w, l):
     sheet.rect(MET4, *strip)
     sheet.cuts(VIA3, strip[0] + 0.1, strip[1] + 0.1, strip[2] - 0.1, strip[3] - 0.1)
     return top, strip, vias
+
+
+def draw_plate_strap(sheet, strap, plate_x, plate_right, strip):
+    """A met3 and met4 strap under two MIMs mirrored about x = 0.
+
+    Each MIM's plate starts plate_x from the centre line and its met3
+    bottom plate ends at plate_right; strip is the right MIM's met4 strip
+    from draw_mim. A drop joins the strap to each bottom plate.
+    """
+    y0, y1 = strap
+    sheet.rect(MET3, -plate_right, y0, plate_right, y1)
+    sheet.rect(MET4, -plate_right, y0, plate_right, y1)
+    sheet.cuts(VIA3, -plate_right + 0.3, y0 + 0.3, plate_right - 0.3, y1 - 0.3)
+    for sign in (1, -1):
+        sheet.rect(MET3, sign * (plate_x - 0.2), y1, sign * plate_right, -0.2)
+        sheet.rect(MET4, sign * strip[0], y1, sign * strip[2], -0.2)
+
+
+def mim_reactance(w, l, plates=1, frequency=900e6):
+    """Reactance of parallel cap_mim_m3_1 plates, in ohm, from the kit's
+    area and perimeter figures (2.0 fF/um2 and 0.19 fF/um)."""
+    capacitance = plates * (2.0e-15 * w * l + 0.19e-15 * 2 * (w + l))
+    return 1 / (2 * math.pi * frequency * capacitance)
 
 
 def mim_plate_count(w, l, values="nominal"):

@@ -9,9 +9,10 @@ import sys
 import gdstk
 
 from devices import (CONTACT, MCON, MET1, MET2, MET3, MET4, MET5, SHEET, VIA1, VIA2,
-                     VIA3, VIA4, Density, Sheet, draw_head_stack, draw_high_po, draw_mim,
-                     draw_substrate_tap, high_po_head_count, mim_plate_count, parallel,
-                     print_counts, spread_count)
+                     VIA3, VIA4, Density, Sheet, draw_head_stack, draw_high_po,
+                     draw_mim, draw_plate_strap, draw_substrate_tap, high_po_head_count,
+                     mim_plate_count, mim_reactance, parallel, print_counts,
+                     spread_count)
 
 OUTPUT = pathlib.Path("build/gds/pa_feedback.gds")
 
@@ -89,12 +90,6 @@ def wiring_count(values):
             "GATE strap": spread_count(stack, CF_SIDE, GATE_STRAP[1] - GATE_STRAP[0]) / 2}
 
 
-def reactance():
-    """Reactance of Cf at 900 MHz from its plates, in ohm."""
-    capacitance = 2 * (2.0e-15 * CF_SIDE ** 2 + 0.19e-15 * 4 * CF_SIDE)
-    return 1 / (2 * math.pi * 900e6 * capacitance)
-
-
 def density(peak_ma, condition):
     """RF current through each half's stripe, heads and plate.
 
@@ -129,13 +124,7 @@ def main():
     top.rect(MET4, -plate_top[0] - 1.0, plate_top[1], plate_top[0] + 1.0, plate_top[3])
 
     # GATE strap on met3 and met4, a drop to each bottom plate
-    top.rect(MET3, -PLATE_RIGHT, GATE_STRAP[0], PLATE_RIGHT, GATE_STRAP[1])
-    top.rect(MET4, -PLATE_RIGHT, GATE_STRAP[0], PLATE_RIGHT, GATE_STRAP[1])
-    top.cuts(VIA3, -PLATE_RIGHT + 0.3, GATE_STRAP[0] + 0.3, PLATE_RIGHT - 0.3,
-             GATE_STRAP[1] - 0.3)
-    for sign in (1, -1):
-        top.rect(MET3, sign * (PLATE_X - 0.2), GATE_STRAP[1], sign * PLATE_RIGHT, -0.2)
-        top.rect(MET4, sign * strip[0], GATE_STRAP[1], sign * strip[2], -0.2)
+    draw_plate_strap(top, GATE_STRAP, PLATE_X, PLATE_RIGHT, strip)
 
     # DRAIN strap on met5 across both stripes
     drain_edge = RF_X + RF_W - 0.02
@@ -158,7 +147,7 @@ def main():
     height = DRAIN_STRAP[1] - GATE_STRAP[0]
     print(f"pa_feedback: {width:.1f} x {height:.1f} um, written to {OUTPUT}")
     print(f"Cf: two plates of {CF_SIDE} um, {DRAWN['plate via3 a half']} via3 over each "
-          f"top plate, {reactance():.2f} ohm at 900 MHz; Rf {RF:.0f} ohm of two stripes")
+          f"top plate, {mim_reactance(CF_SIDE, CF_SIDE, 2):.2f} ohm at 900 MHz; Rf {RF:.0f} ohm of two stripes")
     print_counts("Rf and Cf wiring", wiring_count)
     density(RF_PEAK_13DBM_MA, "at 13 dBm out")
     over = density(RF_PEAK_RATED_MA, "at the rated drive")

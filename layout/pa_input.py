@@ -10,8 +10,9 @@ import gdstk
 
 from devices import (CONTACT, MCON, MET1, MET2, MET3, MET4, SHEET, VIA1, VIA2, VIA3,
                      Density, Sheet, draw_head_stack, draw_high_po, draw_mim,
-                     draw_substrate_tap, high_po_head_count, mim_plate_count, parallel,
-                     print_counts, spread_count)
+                     draw_plate_strap, draw_substrate_tap, high_po_head_count,
+                     mim_plate_count, mim_reactance, parallel, print_counts,
+                     spread_count)
 
 OUTPUT = pathlib.Path("build/gds/pa_input.gds")
 
@@ -72,12 +73,6 @@ def wiring_count(values):
             "GATE strap": gate_half / 2}
 
 
-def reactance():
-    """Reactance of Cin at 900 MHz from its plates, in ohm."""
-    capacitance = 2 * (2.0e-15 * CIN_SIDE ** 2 + 0.19e-15 * 4 * CIN_SIDE)
-    return 1 / (2 * math.pi * 900e6 * capacitance)
-
-
 def density(peak_ma, condition):
     """RF current through every path of the leaf.
 
@@ -111,13 +106,7 @@ def main():
     top.cell.add(gdstk.Reference(half, rotation=math.pi, x_reflection=True))
 
     # GATE strap on met3 and met4, a drop to each bottom plate
-    top.rect(MET3, -PLATE_RIGHT, GATE_STRAP[0], PLATE_RIGHT, GATE_STRAP[1])
-    top.rect(MET4, -PLATE_RIGHT, GATE_STRAP[0], PLATE_RIGHT, GATE_STRAP[1])
-    top.cuts(VIA3, -PLATE_RIGHT + 0.3, GATE_STRAP[0] + 0.3, PLATE_RIGHT - 0.3,
-             GATE_STRAP[1] - 0.3)
-    for sign in (1, -1):
-        top.rect(MET3, sign * (PLATE_X - 0.2), GATE_STRAP[1], sign * PLATE_RIGHT, -0.2)
-        top.rect(MET4, sign * strip[0], GATE_STRAP[1], sign * strip[2], -0.2)
+    draw_plate_strap(top, GATE_STRAP, PLATE_X, PLATE_RIGHT, strip)
 
     # Rin, seventeen stripes centred on the line
     span = RIN_STRIPES * RIN_W + (RIN_STRIPES - 1) * 0.48
@@ -156,7 +145,7 @@ def main():
     height = RFIN_STRAP[1] - GATE_STRAP[0]
     print(f"pa_input: {width:.1f} x {height:.1f} um, written to {OUTPUT}")
     print(f"Cin: two plates of {CIN_SIDE} um, {DRAWN['plate via3 a half']} via3 over each "
-          f"top plate, {reactance():.2f} ohm at 900 MHz")
+          f"top plate, {mim_reactance(CIN_SIDE, CIN_SIDE, 2):.2f} ohm at 900 MHz")
     print_counts("Rin and Cin wiring", wiring_count)
     density(INPUT_PEAK_13DBM_MA, "at 13 dBm out")
     over = density(INPUT_PEAK_RATED_MA, "at the rated drive, ff_cold")

@@ -93,7 +93,7 @@ and fault.
 | Configuration | Own row                                   | Planted fault, caught by           |
 |---------------|-------------------------------------------|------------------------------------|
 | pipadrive_core| core_s21, S21 of at least 12 dB           | replica drawn with 25 fingers, LVS |
-| pa_input      | input_s21, S21 of at least 12 dB          | one Cin half left off the GATE strap, LVS |
+| pa_input      | input_s21, S21 of at least 12 dB          | Cin plate side typed 72.9 for 79.2 um, LVS |
 | pa_feedback   | feedback_die_k, the die's own K above 1   | Cf drawn at half its area, LVS     |
 | pa_bias       | bias_pm, phase margin of at least 50 deg  | Cc drawn at a tenth of its width, LVS |
 | pa_enable     | enable_ioff, at most 10 uA with EN low    | RD switch drawn with 11 units, LVS |

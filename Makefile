@@ -13,7 +13,7 @@ IREFS   := 25e-6,35e-6,50e-6
 LAYOUTS := $(filter-out layout/devices.py layout/picture.py,$(wildcard layout/*.py))
 BLOCKS  := $(filter-out signoff/pipadrive.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
+.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc vswr off_state iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
 
 all: test signoff
 
@@ -82,6 +82,14 @@ crossings: deps layout
 # small-signal benches on C-only and RC extractions, into doc/rc.md
 rc: deps layout
 	$(PYTHON) benches/rc.py
+
+# ratings under a 3:1 and 6:1 output load at tt and ff_cold, into doc/vswr.md
+vswr: deps layout
+	$(PYTHON) benches/vswr.py $(JOBS)
+
+# EN low under drive at the five corners, into doc/off_state.md
+off_state: deps layout
+	$(PYTHON) benches/off_state.py $(JOBS)
 
 # gm/ID tables at tt
 sizing:

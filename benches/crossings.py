@@ -90,6 +90,28 @@ def read_run(text, benches, corners):
     return figures, rows, netlists
 
 
+
+def read_posts(out, bench, corner, params):
+    """Figures that the post script printed for one run of a swept 'signoff sim'.
+
+    signoff names each run's folder after its corner and its swept
+    parameters in alphabetical order (tt_phase_0.0_vswr_6.0).
+    """
+    name = corner + ''.join(f'_{key}_{float(value)}' for key, value in sorted(params.items()))
+    log = Path(out) / 'spec' / bench / name / 'post.log'
+    if not log.exists():
+        return None
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = re.match(r'^(\w+) = (\S+)$', line.strip())
+        if not match:
+            if line.strip():
+                raise ValueError(f'{log}: unparsed line {line.strip()!r}')
+            continue
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
 def simulate(job):
     bench, corner = job
     out = BUILD / f'{bench}.{corner}'

@@ -103,13 +103,15 @@ drain swings above the supply while the gate swings the other way. The
 kit's models hold the g5v0d10v5 devices to 5.5 V across the gate oxide
 (gate to source and gate to drain) and 10.5 V drain to source, the
 rating that the g5v0d10v5 device's name carries, and the
-ratings below keep every device inside them. The drive bench prints the
-cells' peak gate-drain voltage at each level, read between the drain and
-the gate bus, and the level at which it crosses 5.5 V.
+ratings below keep every device inside them. The drive and vswr benches
+print the cells' peak gate-drain voltage at each level, read between the
+drain and the gate bus, and the level at which it crosses 5.5 V.
 
-The table gives the ratings. The drive figures come from the drive bench of
-the whole sign-off of revision bf1855f, on the extracted leaves. The voltage
-limits are the kit's and were not simulated here.
+The table gives the ratings. The 50 ohm figures come from the drive bench of
+the whole sign-off of revision bf1855f, and the mismatch figures from the
+vswr bench (`make vswr`, doc/vswr.md, revision 62d1146 with the vswr bench
+added and the circuits unchanged), both on the extracted leaves (C-only).
+The voltage limits are the kit's and were not simulated here.
 
 .. list-table::
    :header-rows: 1
@@ -118,18 +120,81 @@ limits are the kit's and were not simulated here.
    * - Rating
      - Value
      - Source
-   * - Available RF input power, 50 ohm source
+   * - Available RF input power, 50 ohm source and load
      - 5.4 dBm
      - drive bench, ff_cold: the cells' gate-drain voltage reaches 5.5 V at 5.47 dBm. At tt the limit is 7.29 dBm and at ff_hot 6.53 dBm, and the slow corners stay under 5.5 V up to 8 dBm. The rating was 5.5 dBm before the leaves were drawn (5.59 dBm at ff_cold, revision f1148fe).
+   * - Available RF input power, load VSWR 3:1 at any phase
+     - 2.9 dBm
+     - vswr bench, ff_cold: 5.5 V is reached at 2.91 dBm with the reflection at +45 degrees; 4.33 dBm at tt
+   * - Available RF input power, load VSWR 6:1 at any phase
+     - 2.1 dBm
+     - vswr bench, ff_cold: 5.5 V is reached at 2.14 dBm with the reflection at +45 degrees; 3.62 dBm at tt
    * - Peak drain voltage
      - 10.5 V
-     - the device's own drain-to-source rating; 6.93 V at 8 dBm at ff_cold (drive bench)
+     - the device's own drain-to-source rating; 6.93 V at 8 dBm at ff_cold (drive bench), 7.63 V at 6 dBm into 6:1 at ff_cold (vswr bench)
    * - VDD
      - 3.6 V
      - the highest supply that was simulated; the kit rates its thick-oxide devices to 5.5 V
    * - EN
      - VDD
      - level-shifter gate, thick oxide
+
+4.1 Load mismatch
+~~~~~~~~~~~~~~~~~
+
+The vswr bench loads the output port with a lossless 50 ohm line ending in
+150 or 300 ohm and turns the reflection through eight phases 45 degrees
+apart. Where the reflection lies near the real axis on the high-impedance
+side (0 and +45 degrees), the drain swings further above the supply for a
+given drive, and the gate-drain voltage reaches 5.5 V first. Where it lies on
+the low-impedance side, the swing is small but the cells draw more current.
+The table gives the worst phase at each corner that was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 20 20 20
+
+   * - Corner
+     - VSWR
+     - Rated drive
+     - Supply current at the rated drive, highest phase
+     - Gate-drain voltage at 1 dBm, highest phase
+     - Highest spur, -6 to 6 dBm
+   * - tt
+     - 3:1
+     - 4.33 dBm
+     - 71.4 mA
+     - 4.51 V
+     - -64 dBc
+   * - tt
+     - 6:1
+     - 3.62 dBm
+     - 73.6 mA
+     - 4.76 V
+     - -64 dBc
+   * - ff_cold
+     - 3:1
+     - 2.91 dBm
+     - 70.3 mA
+     - 4.92 V
+     - -63 dBc
+   * - ff_cold
+     - 6:1
+     - 2.14 dBm
+     - 73.5 mA
+     - 5.14 V
+     - -62 dBc
+
+At the specified drive level of 1 dBm every device stays inside its ratings
+into 3:1 and 6:1 at every phase. The 3:1 rating lies under the amplifier's
+own 1 dB input point (about 5 dBm), so an amplifier whose load can reach
+3:1 must be held out of compression. This is a limit of use, recorded in
+Design failures, section 56. No spur lies within 62 dB of the carrier, and
+no run oscillated. pa_core's current-density check holds the drain and
+source paths at 74 mA, the highest supply current at a rated drive into
+either load, and prints the 96.4 mA drawn at 6 dBm into 6:1 at ff_cold,
+which is beyond the rating and exceeds half the tech LEF figure on the
+drain bus.
 
 
 5. Operating conditions
@@ -460,12 +525,61 @@ is listed in signoff/pending, and section 12 gives its causes and the
 levers tried. K, abs(delta), the die's own K and S11 hold with resistance
 at every corner.
 
-The shutdown row is held with -10 dBm at the input. With 8 dBm available
-and EN low, the RF swing on the clamped gate bus turns the cells on at its
-peaks, and the supply draws 0.56 mA at tt, 1.59 mA at ff_hot and 0.08 mA at
-ss_cold, with 15 dB of isolation from RFIN to the load (shutdown_drive
-bench, `signoff sim` at revision c759fbb, with the board and circuits of
-that revision; the bench has not been run on the present circuits).
+The shutdown row is held with -10 dBm at the input. Under a stronger drive
+with EN low, the RF swing that reaches the clamped gate bus through Cin
+lifts it towards the cells' threshold on its peaks (0.1 V at -10 dBm and
+0.73 to 0.78 V at 8 dBm), and the cells conduct in weak inversion. The
+input reaches the load through the Rf-Cf pair, which stays in place when
+the cells are off. The table gives the off state under drive from the
+shutdown_drive bench at eight levels from -10 to 8 dBm (`make off_state`,
+doc/off_state.md, revision 62d1146 with the bench's level made a
+parameter and the circuits unchanged, extracted leaves, C-only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 20 22
+
+   * - Corner
+     - Supply current at 0 dBm
+     - at 4 dBm
+     - at 8 dBm
+     - Isolation, -10 to 8 dBm
+     - Largest drive for under 10 uA
+   * - tt
+     - 0.10 uA
+     - 1.8 uA
+     - 178 uA
+     - 14.6 to 15.0 dB
+     - 5.6 dBm
+   * - ss_hot
+     - 0.52 uA
+     - 5.9 uA
+     - 254 uA
+     - 14.8 to 15.2 dB
+     - 4.6 dBm
+   * - ss_cold
+     - 0.002 uA
+     - 0.021 uA
+     - 9.2 uA
+     - 14.9 to 15.4 dB
+     - above 8 dBm
+   * - ff_cold
+     - 0.006 uA
+     - 0.20 uA
+     - 74 uA
+     - 14.3 to 14.8 dB
+     - 6.8 dBm
+   * - ff_hot
+     - 3.2 uA
+     - 32 uA
+     - 916 uA
+     - 14.2 to 14.6 dB
+     - 2.2 dBm
+
+The off-state supply current therefore stays under 10 uA at every corner
+up to 2.2 dBm available, which is above the 1 dBm drive level. A source
+that keeps driving RFIN while EN is low must stay under that level where
+the shutdown current matters.
 
 6.1 Mismatch
 ~~~~~~~~~~~~
@@ -916,7 +1030,9 @@ each figure.
    * - iq_mc
      - 30 fixed-seed mismatch samples at tt, idle current and each cell's current from its degeneration drop
    * - shutdown_drive
-     - EN low, 8 dBm available for 200 ns, supply current over the last 20 ns; no row, run with `make shutdown_drive CORNER=...`
+     - EN low, 8 dBm available (the deck parameter p_avail) for 200 ns, supply current, isolation and gate bus peak over the last 20 ns; no row, run at eight levels and five corners by `make off_state`
+   * - vswr
+     - 50 ohm source, output port loaded by a lossless 50 ohm line ending in 50 x VSWR ohm (deck parameters vswr and phase, eight phases 45 degrees apart), -6, -2, 1, 3.5 and 6 dBm available, each 150 ns as in the drive bench; stress and supply current over the last 20 ns, spurs over the last 100 ns; no row, run at 3:1 and 6:1 at tt and ff_cold by `make vswr`
    * - model
      - DC sweeps of pa_core alone, .op of the amplifier and of single copies of the error amplifier's key devices at its node voltages, AC and .noise of the amplifier at 900 MHz, single-level transients as in the drive bench at 3, 5 and 7 dBm (9, 11 and 13 dBm added where the 1 dB point is not yet inside), and one at 1 dBm at tt
 

@@ -58,11 +58,14 @@ RG = 43.8                  # five stripes at RG_L, kit model at tt
 RS_SHEET = 48.2            # res_generic_po body, kit model
 
 # ---------------------------------------------------------------- rated currents
-# DC supply current at the rated drive at ff_cold, and under a 6:1 load
-# mismatch. The rms current of a drain that swings between cut-off and
-# twice its mean is at most sqrt(2) times the mean.
+# DC supply current at the rated drive into 50 ohm at ff_cold, the highest
+# at the rated drive into a 3:1 or 6:1 load at any phase (vswr bench, tt
+# and ff_cold), and the highest seen at 6 dBm into 6:1, beyond the rating.
+# The rms current of a drain that swings between cut-off and twice its
+# mean is at most sqrt(2) times the mean.
 RATED_MA        = 64.0
-MISMATCH_MA     = 93.0
+MISMATCH_MA     = 74.0
+BEYOND_MA       = 96.4
 RMS_FACTOR      = math.sqrt(2)
 
 # via arrays as drawn, for the density check
@@ -384,7 +387,8 @@ def main():
           f"end cell {drop * 1e3:.2f} mV above the centre")
     report(edge)
     over = density(RATED_MA, f"{RATED_MA:.0f} mA DC at the rated drive, ff_cold")
-    density(MISMATCH_MA, f"{MISMATCH_MA:.0f} mA DC under a 6:1 load mismatch, stated")
+    over += density(MISMATCH_MA, f"{MISMATCH_MA:.0f} mA DC at the rated drive into 3:1 or 6:1")
+    density(BEYOND_MA, f"{BEYOND_MA:.1f} mA DC at 6 dBm into 6:1, beyond the rating, stated")
     if over:
         sys.exit(f"pa_core: {over} entries over half the tech LEF current density")
 

@@ -542,6 +542,34 @@ def two_tone_ip3(freqs, amps, f1, f2):
     return min(intercept_low, intercept_high)
 
 
+def largest_spur_dbc(freqs, amps, f0, guard):
+    """Largest line away from DC and every harmonic of f0, in dB below the f0 line.
+
+    Lines within guard of DC or of a harmonic are left out, so the
+    sidebands of a settling envelope do not count as spurs.
+    """
+    freqs = np.asarray(freqs)
+    if np.iscomplexobj(freqs):
+        freqs = freqs.real
+    freqs = freqs.astype(float)
+    amps = np.abs(np.asarray(amps))
+    if freqs.ndim != 1 or freqs.shape != amps.shape or freqs.size < 4:
+        raise MeasurementError("frequencies and amplitudes must be 1-D and of one length")
+    f0 = _positive(f0, "f0")
+    guard = _positive(guard, "guard")
+    if guard >= f0 / 2.0:
+        raise MeasurementError(f"a guard of {guard:g} Hz leaves nothing between the harmonics")
+    carrier = _tone(freqs, amps, f0, guard)
+    distance = np.abs(freqs - f0 * np.round(freqs / f0))
+    away = distance > guard
+    if not np.any(away):
+        raise MeasurementError("no line lies away from the harmonics")
+    spur = float(np.max(amps[away]))
+    if spur == 0.0:
+        return -math.inf
+    return dbm(spur) - carrier
+
+
 # ------------------------------------------------------------------
 # Supply rejection
 # ------------------------------------------------------------------

@@ -25,6 +25,10 @@ SUPPLY_BAND = (100e3, 1e9)
 SUPPLY_STEPS = (150e-9, 450e-9)
 SUPPLY_STEP_V = 0.6
 SUPPLY_EDGES = (("5ns", "supply_5n.raw"), ("100ns", "supply_100n.raw"))
+# a mismatched load's spurs are read over the last 100 ns, away from the
+# envelope's own settling sidebands
+SPUR_SPAN = 100e-9
+SPUR_GUARD = 20e6
 # the die's own rows hold from 100 MHz, and below it the die relies on its drain feed
 DIE_BAND = (100e6, 6e9)
 DIE_LOW_BAND = (10e6, 100e6)
@@ -219,9 +223,12 @@ def shutdown_drive(folder):
     source = settled_phasor(time, signal(plot, "v(src)"), t_end)[1]
     output = settled_phasor(time, signal(plot, "v(p2)"), t_end)[1]
     dc = measure.phasors(time, supply, F0, t_end, WINDOW, harmonics=1)[0]
+    gate = signal(plot, "v(xdut.gate)")[time >= t_end - WINDOW]
     emit("p_avail_dbm", measure.dbm(abs(source) / 2))
     emit("ioff_ma", 1e3 * np.real(dc))
     emit("isolation_db", measure.dbm(abs(source) / 2) - measure.dbm(abs(output)))
+    emit("gate_peak_v", float(np.max(gate)))
+    emit("gate_mean_v", float(np.mean(gate)))
 
 
 def step(folder, t_on=100e-9, t_off=400e-9):
@@ -372,6 +379,65 @@ def supply(folder):
         emit(f"dip_{label}_db", max(dips))
 
 
+
+def vswr(folder):
+    """Stress, load power, supply current and spurs of each level into a mismatched load."""
+    paths = sorted(folder.glob("vswr_*.raw"), key=lambda path: int(path.stem.split("_")[1]))
+    if len(paths) < 2:
+        raise MeasurementError("vswr: fewer than two levels were run")
+
+    levels = []
+    for index, path in enumerate(paths):
+        plot = only_plot(path)
+        time = signal(plot, "time")
+        t_end = time[-1]
+        window = time >= t_end - WINDOW
+        source = settled_phasor(time, signal(plot, "v(src)"), t_end)[1]
+        load_v = settled_phasor(time, signal(plot, "v(pl)"), t_end)
+        load_i = measure.phasors(time, -supply_current(plot, "vload"), F0, t_end, WINDOW,
+                                 harmonics=1)
+        supply = supply_current(plot, "vsup") + supply_current(plot, "vchoke")
+        drain = signal(plot, "v(drain)")[window]
+        gate = signal(plot, "v(xdut.gate)")[window]
+        freqs, amps = measure.spectrum(time, signal(plot, "v(pl)"), t_end - SPUR_SPAN, t_end,
+                                       32 * F0)
+
+        p_load = 0.5 * np.real(load_v[1] * np.conj(load_i[1]))
+        if p_load <= 0:
+            raise MeasurementError(f"{path.name}: the load takes no power")
+        level = {
+            "p_avail": measure.dbm(abs(source) / 2),
+            "p_load": 10 * np.log10(p_load / 1e-3),
+            "gate_drain": float(np.max(drain - gate)),
+            "drain": float(np.max(drain)),
+            "gate": float(np.max(gate)),
+            "idd": 1e3 * np.real(measure.phasors(time, supply, F0, t_end, WINDOW,
+                                                 harmonics=1)[0]),
+            "spur": measure.largest_spur_dbc(freqs, amps, F0, SPUR_GUARD),
+        }
+        for name, unit in (("p_avail", "dbm"), ("p_load", "dbm"), ("gate_drain", "v"),
+                           ("drain", "v"), ("gate", "v"), ("idd", "ma"), ("spur", "dbc")):
+            emit(f"{name}_{unit}_{index}", level[name])
+        levels.append(level)
+
+    # largest drive that keeps the cells' gate-drain voltage inside the
+    # rating, or the end of the stepped range where it is not crossed
+    levels.sort(key=lambda level: level["p_avail"])
+    available = np.array([level["p_avail"] for level in levels])
+    stress = np.array([level["gate_drain"] for level in levels])
+    emit("gate_drain_peak_v", float(stress.max()))
+    if stress.max() < GATE_DRAIN_RATING_V:
+        emit("rated_above_dbm", available[-1])
+    elif stress[0] >= GATE_DRAIN_RATING_V:
+        emit("rated_below_dbm", available[0])
+    else:
+        k = int(np.flatnonzero(stress >= GATE_DRAIN_RATING_V)[0])
+        fraction = (GATE_DRAIN_RATING_V - stress[k - 1]) / (stress[k] - stress[k - 1])
+        emit("rated_drive_dbm", available[k - 1] + fraction * (available[k] - available[k - 1]))
+        for name, unit in (("idd", "ma"), ("p_load", "dbm")):
+            values = [level[name] for level in levels]
+            emit(f"{name}_rated_{unit}", values[k - 1] + fraction * (values[k] - values[k - 1]))
+
 BENCHES = {
     "sparam": sparam,
     "die": die,
@@ -383,6 +449,7 @@ BENCHES = {
     "iq_mc": iq_mc,
     "supply": supply,
     "shutdown_drive": shutdown_drive,
+    "vswr": vswr,
 }
 
 

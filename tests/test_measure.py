@@ -424,3 +424,30 @@ def test_two_tone_refuses_zero_product():
     amps = np.array([0.0, 0.1, 0.1, 1e-4])
     with pytest.raises(MeasurementError, match="zero"):
         measure.two_tone_ip3(freqs, amps, 900e6, 901e6)
+
+
+# ------------------------------------------------------------------
+# Spurs
+# ------------------------------------------------------------------
+
+def test_spur_away_from_harmonics_is_found_in_dbc():
+    t = uneven_time(100e-9, points_per_period=64)
+    x = (0.3 + np.cos(2 * np.pi * F0 * t) + 0.2 * np.cos(2 * np.pi * 2 * F0 * t)
+         + 0.01 * np.cos(2 * np.pi * 1.33e9 * t))
+    freqs, amps = measure.spectrum(t, x, 0.0, 100e-9, 64 * F0)
+    assert measure.largest_spur_dbc(freqs, amps, F0, 20e6) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_sideband_inside_the_guard_is_not_a_spur():
+    t = uneven_time(100e-9, points_per_period=64)
+    x = np.cos(2 * np.pi * F0 * t) + 0.1 * np.cos(2 * np.pi * (F0 + 10e6) * t) \
+        + 0.001 * np.cos(2 * np.pi * 500e6 * t)
+    freqs, amps = measure.spectrum(t, x, 0.0, 100e-9, 64 * F0)
+    assert measure.largest_spur_dbc(freqs, amps, F0, 20e6) == pytest.approx(-60.0, abs=0.2)
+
+
+def test_spur_refuses_guard_that_covers_the_band():
+    freqs = np.arange(0.0, 3e9, 10e6)
+    amps = np.ones(freqs.size)
+    with pytest.raises(MeasurementError):
+        measure.largest_spur_dbc(freqs, amps, F0, 450e6)

@@ -13,7 +13,7 @@ IREFS   := 25e-6,35e-6,50e-6
 LAYOUTS := $(filter-out layout/devices.py layout/picture.py,$(wildcard layout/*.py))
 BLOCKS  := $(filter-out signoff/pipadrive.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
+.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc sweep iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
 
 all: test signoff
 
@@ -82,6 +82,10 @@ crossings: deps layout
 # small-signal benches on C-only and RC extractions, into doc/rc.md
 rc: deps layout
 	$(PYTHON) benches/rc.py
+
+# level sweep at tt and ss_hot, into doc/sweep.md and doc/sweep.png
+sweep: deps layout
+	$(PYTHON) benches/sweep.py $(JOBS)
 
 # gm/ID tables at tt
 sizing:

@@ -299,6 +299,32 @@ def draw_iq_mc(iq, footnote):
     return save(fig, "iq_mc.png", "Idle current over fixed-seed mismatch samples, tt", footnote)
 
 
+def draw_sweep(curves, title, footnote, name):
+    """Gain, PAE, AM-PM and supply current against output power, a line a corner."""
+    fig, axes = plt.subplots(2, 2, figsize=(7.2, 5.4), dpi=DPI, sharex=True)
+    panels = [
+        (axes[0, 0], "gain_db", "gain", "transducer gain (dB)"),
+        (axes[0, 1], "pae_pct", "pae", "PAE (%)"),
+        (axes[1, 0], "ampm_deg", "ampm", "AM-PM from -20 dBm (deg)"),
+        (axes[1, 1], "idd_ma", "idd", "supply current (mA)"),
+    ]
+    for index, (corner, table) in enumerate(curves.items()):
+        colour = f"C{index}"
+        p1db = table["p1db"]
+        for axis, key, at_p1db, label in panels:
+            axis.plot(table["pout_dbm"], table[key], ".-", color=colour, markersize=2.5,
+                      label=f"{corner}, P1dB {p1db['output']:.2f} dBm out")
+            axis.axvline(p1db["output"], color=colour, linestyle=":", linewidth=0.8)
+            axis.plot(p1db["output"], p1db[at_p1db], "o", color=colour, fillstyle="none",
+                      markersize=6)
+            axis.set_ylabel(label)
+
+    for axis in axes[1]:
+        axis.set_xlabel("output power (dBm)")
+    axes[0, 0].legend(loc="lower left")
+    return save(fig, name, title, footnote)
+
+
 # ---------------------------------------------------------------- main
 
 def main(argv):

@@ -248,6 +248,35 @@ def step(folder, t_on=100e-9, t_off=400e-9):
     emit("settle_ns", max(settle) * 1e9)
 
 
+def drive_level(path, vdd):
+    """Figures of one driven level from its raw file, the supply at vdd volts."""
+    plot = only_plot(path)
+    time = signal(plot, "time")
+    t_end = time[-1]
+    source = settled_phasor(time, signal(plot, "v(src)"), t_end)[1]
+    port = measure.phasors(time, signal(plot, "v(p1)"), F0, t_end, WINDOW, harmonics=1)[1]
+    output = settled_phasor(time, signal(plot, "v(p2)"), t_end)[1]
+    supply = supply_current(plot, "vsup") + supply_current(plot, "vchoke")
+    dc = np.real(measure.phasors(time, supply, F0, t_end, WINDOW, harmonics=1)[0])
+
+    p_avail = measure.dbm(abs(source) / 2)
+    p_out = measure.dbm(abs(output))
+    p_in_w = 0.5 * np.real(port * np.conj((source - port) / R_PORT))
+    p_out_w = abs(output) ** 2 / 2 / R_PORT
+    window = time >= t_end - WINDOW
+    drain = signal(plot, "v(drain)")[window]
+    return {
+        "available":  p_avail,
+        "output":     p_out,
+        "gain":       p_out - p_avail,
+        "phase":      float(np.degrees(np.angle(output / source))),
+        "pae":        measure.pae_pct(p_out_w, p_in_w, vdd * dc),
+        "supply":     float(dc),
+        "peak":       float(np.max(drain)),
+        "gate_drain": float(np.max(drain - signal(plot, "v(xdut.gate)")[window])),
+    }
+
+
 def drive_levels(folder, vdd=None):
     """Available power, gain, PAE, peak drain and gate-drain voltage of each level."""
     if vdd is None:
@@ -256,29 +285,9 @@ def drive_levels(folder, vdd=None):
     if len(paths) < 3:
         raise MeasurementError("drive: fewer than three levels were run")
 
-    available, gain, pae, peak, gate_drain = [], [], [], [], []
-    for path in paths:
-        plot = only_plot(path)
-        time = signal(plot, "time")
-        t_end = time[-1]
-        source = settled_phasor(time, signal(plot, "v(src)"), t_end)[1]
-        port = measure.phasors(time, signal(plot, "v(p1)"), F0, t_end, WINDOW, harmonics=1)[1]
-        output = settled_phasor(time, signal(plot, "v(p2)"), t_end)[1]
-        supply = supply_current(plot, "vsup") + supply_current(plot, "vchoke")
-        dc = measure.phasors(time, supply, F0, t_end, WINDOW, harmonics=1)[0]
-
-        p_avail = measure.dbm(abs(source) / 2)
-        p_out = measure.dbm(abs(output))
-        p_in_w = 0.5 * np.real(port * np.conj((source - port) / R_PORT))
-        p_out_w = abs(output) ** 2 / 2 / R_PORT
-        available.append(p_avail)
-        gain.append(p_out - p_avail)
-        pae.append(measure.pae_pct(p_out_w, p_in_w, vdd * np.real(dc)))
-        window = time >= t_end - WINDOW
-        drain = signal(plot, "v(drain)")[window]
-        peak.append(np.max(drain))
-        gate_drain.append(np.max(drain - signal(plot, "v(xdut.gate)")[window]))
-    return available, gain, pae, peak, gate_drain
+    levels = [drive_level(path, vdd) for path in paths]
+    return tuple([level[name] for level in levels]
+                 for name in ("available", "gain", "pae", "peak", "gate_drain"))
 
 
 def drive(folder):
@@ -372,6 +381,16 @@ def supply(folder):
         emit(f"dip_{label}_db", max(dips))
 
 
+def sweep(folder):
+    level = drive_level(folder / "sweep.raw", corner_value("SIGNOFF_VDD"))
+    emit("p_avail_dbm", level["available"])
+    emit("pout_dbm", level["output"])
+    emit("gain_db", level["gain"])
+    emit("phase_deg", level["phase"])
+    emit("pae_pct", level["pae"])
+    emit("idd_ma", level["supply"] * 1e3)
+    emit("peak_drain_v", level["peak"])
+
 BENCHES = {
     "sparam": sparam,
     "die": die,
@@ -383,6 +402,7 @@ BENCHES = {
     "iq_mc": iq_mc,
     "supply": supply,
     "shutdown_drive": shutdown_drive,
+    "sweep": sweep,
 }
 
 

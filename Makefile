@@ -13,7 +13,7 @@ IREFS   := 25e-6,35e-6,50e-6
 LAYOUTS := $(filter-out layout/devices.py layout/picture.py,$(wildcard layout/*.py))
 BLOCKS  := $(filter-out signoff/pipadrive.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc vswr off_state iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
+.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc vswr off_state sweep iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
 
 all: test signoff
 
@@ -90,6 +90,10 @@ vswr: deps layout
 # EN low under drive at the five corners, into doc/off_state.md
 off_state: deps layout
 	$(PYTHON) benches/off_state.py $(JOBS)
+
+# level sweep at tt and ss_hot, into doc/sweep.md and doc/sweep.png
+sweep: deps layout
+	$(PYTHON) benches/sweep.py $(JOBS)
 
 # gm/ID tables at tt
 sizing:

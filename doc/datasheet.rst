@@ -187,7 +187,8 @@ The table gives the worst phase at each corner that was run.
 
 At the specified drive level of 1 dBm every device stays inside its ratings
 into 3:1 and 6:1 at every phase. The 3:1 rating lies under the amplifier's
-own 1 dB input point (about 5 dBm), so an amplifier whose load can reach
+own 1 dB input point (5.27 dBm at tt and ss_hot, sweep bench), so an
+amplifier whose load can reach
 3:1 must be held out of compression. This is a limit of use, recorded in
 Design failures, section 56. No spur lies within 62 dB of the carrier, and
 no run oscillated. pa_core's current-density check holds the drain and
@@ -931,6 +932,45 @@ of revision bf1855f, with every leaf extracted (C-only).
 
    Transducer gain and PAE against output power at tt (drive bench).
 
+.. figure:: sweep.png
+
+   Transducer gain, PAE, AM-PM and supply current against output power at
+   tt and ss_hot, the corner of the lowest 1 dB point, from -20 to 9 dBm
+   available in 1 dB steps and 0.25 dB steps within 3 dB of the 1 dB point
+   (sweep bench, `make sweep` at revision ee13058, whose circuits are those
+   of bf1855f, extracted leaves, C-only). doc/sweep.md lists every level.
+
+The sweep gives these figures at the 1 dB point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure at the 1 dB point
+     - tt
+     - ss_hot
+   * - Available input power
+     - 5.27 dBm
+     - 5.27 dBm
+   * - Output power
+     - 17.60 dBm
+     - 16.90 dBm
+   * - Gain
+     - 12.33 dB
+     - 11.63 dB
+   * - PAE
+     - 27.2 %
+     - 26.5 %
+   * - AM-PM against -20 dBm
+     - +3.26 deg
+     - +2.42 deg
+   * - Supply current (52.38 and 52.54 mA undriven)
+     - 60.29 mA
+     - 57.41 mA
+
+The drive bench of the same revision gives 17.58 and 16.87 dBm for the
+output 1 dB point at the two corners.
+
 .. figure:: sparam.png
 
    S-parameters and Rollett K against frequency at tt, board inductors at
@@ -1031,6 +1071,8 @@ each figure.
      - 30 fixed-seed mismatch samples at tt, idle current and each cell's current from its degeneration drop
    * - shutdown_drive
      - EN low, 8 dBm available (the deck parameter p_avail) for 200 ns, supply current, isolation and gate bus peak over the last 20 ns; no row, run at eight levels and five corners by `make off_state`
+   * - sweep
+     - one level a run (the deck parameter p_avail), otherwise as one level of the drive bench; no row, run at tt and ss_hot by `make sweep`
    * - vswr
      - 50 ohm source, output port loaded by a lossless 50 ohm line ending in 50 x VSWR ohm (deck parameters vswr and phase, eight phases 45 degrees apart), -6, -2, 1, 3.5 and 6 dBm available, each 150 ns as in the drive bench; stress and supply current over the last 20 ns, spurs over the last 100 ns; no row, run at 3:1 and 6:1 at tt and ff_cold by `make vswr`
    * - model

@@ -166,6 +166,16 @@ The table lists each finding with its severity, the fix and the run that covers 
      - serious
      - One-group mismatch runs put the error amplifier's load pair first (0.0201), then the replica (0.0092) and the compensation sinks (0.0075), all acting against the RD drop. The drop is doubled to 0.6 V with Cc at 1.06 pF. The schematic's 0.0168 was one low draw of 30 samples (0.0205 over 100). The model counts every group above 0.001 (failures 35 to 37).
      - make iq_mc_100, make iq_mc_corners, make iq_groups (doc/iq_contributors.md); the model's Iq term
+   * - W3
+     - At the rated 5.5 dBm, a 6:1 output VSWR took the cells' gate-drain voltage to 6.1 V at tt and 6.7 V at ff_cold, and the ratings assumed a 50 ohm load.
+     - moderate
+     - The vswr bench (a lossless line ending in 50 x VSWR ohm, eight phases) sets ratings under mismatch: 2.9 dBm into 3:1 and 2.1 dBm into 6:1 at ff_cold. The 3:1 rating lies above the 1 dBm drive level and under the 1 dB input point, which is stated as a limit of use (failure 56).
+     - make vswr (doc/vswr.md); datasheet section 4.1
+   * - W5
+     - The gain and PAE curve had no point between -7 and 13.8 dBm output.
+     - moderate
+     - A level sweep of one level a run, from -20 to 9 dBm in 1 dB steps and 0.25 dB steps about the 1 dB point, at tt and ss_hot, draws gain, PAE, AM-PM and supply current against output power.
+     - make sweep (doc/sweep.md, doc/sweep.png)
    * - W6
      - IREF sets Iq at 960 x IREF, so it is a power-mode control, and no bench ran below 50 uA.
      - moderate
@@ -211,6 +221,16 @@ The table lists each finding with its severity, the fix and the run that covers 
      - serious
      - Each lever was measured on the drawn circuit and tabulated in the datasheet's design notes (section 12): Rin about 0.07 dB for 0.01 of the die's K, Rf the same, Rg 50 to 40 ohm 0.11 to 0.16 dB for 0.022, the degeneration 0.2 dB for 3.4 ohm with no K, the extraction's wiring capacitance about 1 dB.
      - runs named in the datasheet's section 12; failure 51
+   * - X3
+     - At 5.5 dBm into 6:1 the gate-drain voltage reached 6.18 V at tt and 6.69 V at ff_cold, and the supply current 84 to 93 mA.
+     - moderate
+     - As W3. The supply current at a rated drive into 3:1 or 6:1 is at most 73.6 mA, and pa_core's density check now fails over half the tech LEF figure at 74 mA. The 96.4 mA drawn at 6 dBm into 6:1 at ff_cold is beyond the rating and printed only. No spur lies within 62 dB of the carrier.
+     - make vswr; make layout
+   * - X12
+     - With EN low and 8 dBm available the isolation was 13.9 to 14.3 dB and the supply current 0.36 to 1.36 mA, and the datasheet gave the off state from an older revision.
+     - moderate
+     - The off state under drive is tabulated at the five corners from -10 to 8 dBm. The drive couples through Cin onto the clamped gate bus, whose peaks reach 0.73 to 0.78 V at 8 dBm, and the input reaches the load through Rf-Cf (14.2 to 15.4 dB). The supply current stays under 10 uA up to 2.2 dBm at ff_hot and 5.6 dBm at tt. No circuit change was made.
+     - make off_state (doc/off_state.md); datasheet section 6
    * - X5
      - The kit's Magic generator stops a MIM at 30 um, while Cin, Cf and Cdec are larger.
      - minor

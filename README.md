@@ -242,6 +242,25 @@ and doc/datasheet.rst (section 6.3) tabulates the figures at 25, 35 and
 crossings of the specification's ranges, and doc/crossings.md names its
 revision and netlists.
 
+### 4.3 Ratings, curves and the off state
+
+Runs outside CI set the figures of the datasheet's ratings and curves, each
+on the extracted leaves (C-only) with the circuits of bf1855f:
+
+- `make vswr` (doc/vswr.md) loads the output with 3:1 and 6:1 at eight
+  phases at tt and ff_cold. The cells' gate-drain voltage reaches 5.5 V at
+  2.91 dBm available into 3:1 and 2.14 dBm into 6:1 at ff_cold, so these
+  are the ratings under mismatch. At the 1 dBm drive level every device
+  stays inside its ratings into either load. The highest supply current at
+  a rated drive is 73.6 mA, which pa_core's density check covers.
+- `make sweep` (doc/sweep.md, doc/sweep.png) gives gain, PAE, AM-PM and
+  supply current against output power at tt and ss_hot. The 1 dB point is
+  17.60 dBm out at 5.27 dBm available at tt, with PAE 27.2% and AM-PM
+  +3.3 degrees.
+- `make off_state` (doc/off_state.md) drives RFIN with EN low at the five
+  corners. The supply current stays under 10 uA up to 2.2 dBm available at
+  ff_hot, and the isolation is 14.2 to 15.4 dB.
+
 ## 5. Set-up and use
 
 The project needs ngspice, Magic, netgen, KLayout, Python 3 with pip, and
@@ -281,6 +300,9 @@ These targets run outside CI, and their results are recorded:
 | `picture`    | doc/pa_core_layout.png and doc/leaves_layout.png from the built GDS            |
 | `plots`      | the datasheet's plots from a whole sign-off run, `make plots RUN=build/signoff/pipadrive LABEL="..."` |
 | `shutdown_drive` | supply current and isolation with EN low and 8 dBm available, one corner (`CORNER=`) |
+| `off_state`  | shutdown_drive at eight levels from -10 to 8 dBm at the five corners, into doc/off_state.md |
+| `vswr`       | the load-mismatch bench at 3:1 and 6:1, eight phases, tt and ff_cold, into doc/vswr.md |
+| `sweep`      | one level a run from -20 to 9 dBm at tt and ss_hot, into doc/sweep.md and doc/sweep.png |
 | `supply`     | VDD-to-VBIAS gain and the 5 ns and 100 ns supply steps, one corner            |
 
 ## 6. Layout of the repository
@@ -289,12 +311,12 @@ The folders hold the following.
 
 | Folder     | Contents                                                              |
 |------------|-----------------------------------------------------------------------|
-| netlist/   | the four leaf blocks and the top level                                |
-| layout/    | the gdstk script that draws pa_core and the script of its picture     |
-| benches/   | board networks, one ngspice deck per bench, and the crossings script  |
+| netlist/   | the five leaf blocks and the top level                                |
+| layout/    | one gdstk script for each leaf, their shared drawings and the pictures |
+| benches/   | board networks, one ngspice deck per bench, and the scripts that run swept benches into doc/ |
 | pipadrive/ | raw-file reader and measurement code, run as each bench's post script |
 | model/     | the link-budget model, its command bench and its decks                |
 | sizing/    | gm/ID sweep deck and its script, and the board match script           |
 | tests/     | pytest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/   | sign-off configurations, the locked limits and the pending list       |
-| doc/       | datasheet and its plots script, design review table, design failures, crossing results, layout picture |
+| doc/       | datasheet and its plots script, design review table, design failures, the recorded runs, layout pictures |

@@ -13,7 +13,7 @@ IREFS   := 25e-6,35e-6,50e-6
 LAYOUTS := $(filter-out layout/devices.py layout/picture.py,$(wildcard layout/*.py))
 BLOCKS  := $(filter-out signoff/pipadrive.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
+.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc two_tone iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
 
 all: test signoff
 
@@ -82,6 +82,10 @@ crossings: deps layout
 # small-signal benches on C-only and RC extractions, into doc/rc.md
 rc: deps layout
 	$(PYTHON) benches/rc.py
+
+# transistor two-tone beside the model's intercept at tt, into doc/two_tone.md
+two_tone: deps layout
+	$(PYTHON) benches/two_tone.py
 
 # gm/ID tables at tt
 sizing:

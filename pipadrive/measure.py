@@ -186,6 +186,98 @@ def spectrum(t, x, t_start, t_stop, f_sample):
     return np.fft.rfftfreq(points, 1.0 / f_sample), amplitudes
 
 
+FIT_CONDITION = 100.0
+
+
+def intermodulation_frequencies(f1, f2, order):
+    """Every frequency m f1 + n f2 at or above zero with |m| + |n| <= order."""
+    f1 = _positive(f1, "f1")
+    f2 = _positive(f2, "f2")
+    if int(order) != order or order < 1:
+        raise MeasurementError(f"order must be a whole number of 1 or more, got {order}")
+    order = int(order)
+    found = {}
+    for m in range(-order, order + 1):
+        for n in range(-(order - abs(m)), order - abs(m) + 1):
+            f = m * f1 + n * f2
+            if f >= -1e-9 * max(f1, f2):
+                found.setdefault(round(f, 3), abs(f))
+    return np.array(sorted(found.values()))
+
+
+def tone_fit(t, x, frequencies, t_start, t_stop):
+    """Peak phasors of sinusoids at known frequencies, fitted together on the raw points.
+
+    Weighted least squares over [t_start, t_stop], each time point weighted
+    by the time it stands for, so the window need not hold whole periods of
+    any tone. Every line of any size must be among the frequencies, since
+    one left out leaks into its neighbours. H is A exp(j phi) for
+    A cos(2 pi f t + phi), with phase taken against t = 0, and a zero
+    frequency gives the mean.
+    """
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0:
+        raise MeasurementError("frequencies must be a 1-D list of one or more")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies < 0.0):
+        raise MeasurementError("frequencies must be finite and not negative")
+    ordered = np.sort(frequencies)
+    span = t_stop - t_start
+    if ordered.size > 1 and np.min(np.diff(ordered)) * span < 0.25:
+        raise MeasurementError(
+            f"two frequencies lie closer than a quarter of 1 / {span:g} s")
+    t, x = _waveform(t, x)
+    if np.iscomplexobj(x):
+        raise MeasurementError("tone fit of a complex vector")
+    x = x.astype(float)
+    _covers(t, t_start, t_stop, span)
+
+    inside = (t >= t_start) & (t <= t_stop)
+    t, x = t[inside], x[inside]
+    if not np.all(np.isfinite(x)):
+        raise MeasurementError("values are not finite inside the window")
+
+    # the highest line needs two points a period at the widest step
+    widest = np.max(np.diff(t))
+    if ordered[-1] * widest >= 0.5:
+        raise MeasurementError(
+            f"a step of {widest:g} s cannot resolve {ordered[-1]:g} Hz")
+
+    # each point stands for half of each interval beside it
+    weight = np.empty(t.size)
+    weight[1:-1] = 0.5 * (t[2:] - t[:-2])
+    weight[0] = 0.5 * (t[1] - t[0])
+    weight[-1] = 0.5 * (t[-1] - t[-2])
+    root = np.sqrt(weight / span)
+
+    columns = []
+    for f in frequencies:
+        phase = 2.0 * np.pi * f * t
+        columns.append(np.cos(phase))
+        if f > 0.0:
+            columns.append(-np.sin(phase))
+    matrix = np.column_stack(columns) * root[:, None]
+    # A line that the others nearly span, such as a whole MHz beside tones
+    # on half MHz over 1 us, would take up any error left out of the fit.
+    solution, _, rank, singular = np.linalg.lstsq(matrix, x * root, rcond=None)
+    if rank < matrix.shape[1] or singular[-1] * FIT_CONDITION < singular[0]:
+        raise MeasurementError(
+            f"the lines cannot be told apart over the window "
+            f"(condition {singular[0] / singular[-1]:.3g})")
+
+    result = np.empty(frequencies.size, dtype=complex)
+    column = 0
+    for index, f in enumerate(frequencies):
+        if f > 0.0:
+            result[index] = solution[column] + 1j * solution[column + 1]
+            column += 2
+        else:
+            result[index] = solution[column]
+            column += 1
+    return result
+
+
 # ------------------------------------------------------------------
 # Power
 # ------------------------------------------------------------------

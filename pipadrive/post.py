@@ -6,7 +6,11 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread, as each run has one core. The two-tone fit ran three
+# times slower on all eight.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 from pipadrive import measure, rawfile
 from pipadrive.measure import MeasurementError
@@ -28,6 +32,12 @@ SUPPLY_EDGES = (("5ns", "supply_5n.raw"), ("100ns", "supply_100n.raw"))
 # the die's own rows hold from 100 MHz, and below it the die relies on its drain feed
 DIE_BAND = (100e6, 6e9)
 DIE_LOW_BAND = (10e6, 100e6)
+TWO_TONE_DBM = (-16.0, -10.0)
+TONE_SPACING = 1e6
+TWO_TONE_ORDER = 7
+# ninth and eleventh order, just beyond the fit
+FLOOR_LINES = (F0 - 5.5e6, F0 - 4.5e6, F0 + 4.5e6, F0 + 5.5e6)
+FLOOR_MARGIN_DB = 20.0
 
 
 # ---------------------------------------------------------------- helpers
@@ -372,6 +382,80 @@ def supply(folder):
         emit(f"dip_{label}_db", max(dips))
 
 
+def level_tag(level_dbm):
+    sign = "m" if level_dbm < 0 else "p"
+    return f"{sign}{abs(level_dbm):g}".replace(".", "p")
+
+
+def two_tone_level(path):
+    """Available and output power a tone, IM3 products and floor of one level.
+
+    The last envelope period (1 / TONE_SPACING) is fitted on the raw points
+    with every product up to TWO_TONE_ORDER and the lines of FLOOR_LINES,
+    whose largest sets the floor. It holds the numerical floor and what
+    the fit leaves out.
+    """
+    plot = only_plot(path)
+    time = signal(plot, "time")
+    t_stop = time[-1]
+    t_start = t_stop - 1.0 / TONE_SPACING
+    f_low, f_high = F0 - TONE_SPACING / 2, F0 + TONE_SPACING / 2
+
+    tones = measure.tone_fit(time, signal(plot, "v(src)"), [f_low, f_high], t_start, t_stop)
+    available = [measure.dbm(abs(tone) / 2) for tone in tones]
+    if abs(available[0] - available[1]) > 0.01:
+        raise MeasurementError(f"{path.name}: the two tones differ in level")
+
+    products = measure.intermodulation_frequencies(f_low, f_high, TWO_TONE_ORDER)
+    lines = np.concatenate((products, FLOOR_LINES))
+    output = np.abs(measure.tone_fit(time, signal(plot, "v(p2)"), lines, t_start, t_stop))
+
+    def level(f):
+        return measure.dbm(output[int(np.argmin(np.abs(lines - f)))])
+
+    p_low, p_high = level(f_low), level(f_high)
+    im3_low, im3_high = level(2 * f_low - f_high), level(2 * f_high - f_low)
+    floor = max(level(f) for f in FLOOR_LINES)
+    return {
+        "p_avail": float(np.mean(available)),
+        "pout": float(np.mean([p_low, p_high])),
+        "im3_lower": im3_low - p_low,
+        "im3_upper": im3_high - p_high,
+        "im3_dbm": float(np.mean([im3_low, im3_high])),
+        "oip3": measure.two_tone_ip3(lines, output, f_low, f_high),
+        "floor": floor - min(p_low, p_high),
+    }
+
+
+def two_tone(folder):
+    paths = sorted(folder.glob("two_tone_*.raw"), key=lambda path: int(path.stem.split("_")[2]))
+    if len(paths) != len(TWO_TONE_DBM):
+        raise MeasurementError(f"two_tone: {len(paths)} levels were run, "
+                               f"not {len(TWO_TONE_DBM)}")
+
+    results = []
+    for path, expected in zip(paths, TWO_TONE_DBM):
+        result = two_tone_level(path)
+        if abs(result["p_avail"] - expected) > 0.05:
+            raise MeasurementError(f"{path.name}: {result['p_avail']:.2f} dBm a tone, "
+                                   f"not {expected:g}")
+        # a product within reach of the floor is not measured
+        if result["floor"] > min(result["im3_lower"], result["im3_upper"]) - FLOOR_MARGIN_DB:
+            raise MeasurementError(f"{path.name}: floor of {result['floor']:.1f} dBc "
+                                   f"lies within {FLOOR_MARGIN_DB:g} dB of an IM3 product")
+        tag = level_tag(expected)
+        emit(f"p_avail_{tag}_dbm", result["p_avail"])
+        emit(f"pout_{tag}_dbm", result["pout"])
+        emit(f"im3_lower_{tag}_dbc", result["im3_lower"])
+        emit(f"im3_upper_{tag}_dbc", result["im3_upper"])
+        emit(f"oip3_{tag}_dbm", result["oip3"])
+        emit(f"floor_{tag}_dbc", result["floor"])
+        results.append(result)
+
+    first, last = results[0], results[-1]
+    emit("im3_slope", (last["im3_dbm"] - first["im3_dbm"]) / (last["p_avail"] - first["p_avail"]))
+
+
 BENCHES = {
     "sparam": sparam,
     "die": die,
@@ -383,6 +467,7 @@ BENCHES = {
     "iq_mc": iq_mc,
     "supply": supply,
     "shutdown_drive": shutdown_drive,
+    "two_tone": two_tone,
 }
 
 

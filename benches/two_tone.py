@@ -18,7 +18,7 @@ from crossings import read_run
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.bench import FIT_DBM  # noqa: E402
+from model.bench import FIT_DBM, LOW_DBM  # noqa: E402
 
 CONFIG = Path('signoff/pipadrive.toml')
 DECK = Path('benches/two_tone.sp')
@@ -131,9 +131,11 @@ def report(found, rows, netlists):
               'for each dB of drive.', '',
               '## 2. Model', '',
               'The link-budget model ran in the same call at the same corner, on the same '
-              'C-only extractions. Its core is fitted to single tones at '
-              f'{", ".join(f"{level:g}" for level in FIT_DBM[:-1])} and {FIT_DBM[-1]:g} dBm '
-              'available, and it sets its two tones 20 dB below its own input P1dB, at '
+              'C-only extractions. Its core takes the third order from the gain difference '
+              f'of single tones at {LOW_DBM[0]:g} and {LOW_DBM[1]:g} dBm available and fits '
+              'the higher orders to single tones at '
+              f'{", ".join(f"{level:g}" for level in FIT_DBM[:-1])} and {FIT_DBM[-1]:g} dBm. '
+              'It sets its two tones 20 dB below its own input P1dB, at '
               f'{model_tone:.2f} dBm available a tone.', '',
               'The model and the transistor circuit compare as follows.', '',
               '| Figure | OIP3 (dBm) | Model less this (dB) |',

@@ -23,6 +23,7 @@ F0            = 900e6
 TONE_SPACING  = 1e6
 DRIVE_DBM     = 1.0
 FIT_DBM       = (3.0, 5.0, 7.0)
+LOW_DBM       = (-16.0, -10.0)
 EXTRA_DBM     = (9.0, 11.0, 13.0)
 TONE_BACKOFF  = 20.0
 KNEE_FRACTION = 0.9
@@ -319,14 +320,15 @@ def run_levels(folder, levels, tag):
 
 # ---------------------------------------------------------------- core
 
-def core_figures(k1, measured):
+def core_figures(k1, measured, low=None):
     """P1dB, OIP3 and the drive-level gain of the core fitted to the levels.
 
-    measured holds (available power in W, complex transducer gain) pairs.
+    measured holds (available power in W, complex transducer gain) pairs
+    near compression, and low two such pairs well below it.
     """
     p_levels = np.array([p for p, _ in measured], dtype=float)
     gains = np.array([g for _, g in measured], dtype=complex)
-    core = budget.fit_core(k1, p_levels, gains)
+    core = budget.fit_core(k1, p_levels, gains, low=low)
     p1db_in = budget.compression_point(core, p_levels.max())
     p_tone = p1db_in * 10.0 ** (-TONE_BACKOFF / 10.0)
     return {
@@ -369,11 +371,12 @@ def main():
     k1 = linear["s21"]
 
     # core from single levels, more levels until the 1 dB point is inside
-    measured = run_levels(folder, FIT_DBM, "fit")
+    levels = run_levels(folder, LOW_DBM + FIT_DBM, "fit")
+    low, measured = levels[:len(LOW_DBM)], levels[len(LOW_DBM):]
     extra = list(EXTRA_DBM)
     while True:
         try:
-            figures = core_figures(k1, measured)
+            figures = core_figures(k1, measured, low)
             break
         except ModelError:
             if not extra:

@@ -100,11 +100,13 @@ class Core:
         return np.degrees(np.angle(self.gain(p) / self.k1))
 
 
-def fit_core(k1, p_levels, gains, terms=None):
+def fit_core(k1, p_levels, gains, terms=None, low=None):
     """Least-squares core through complex gains measured at single levels.
 
     k1 is the small-signal gain and is held. With n levels, up to n - 1
-    higher terms are fitted, and never more than three.
+    higher terms are fitted, and never more than three. low, two
+    (power, gain) pairs well below the levels, holds the first term at
+    their chord, and the levels then set the terms above it.
     """
     p_levels = np.asarray(p_levels, dtype=float)
     gains = np.asarray(gains, dtype=complex)
@@ -121,9 +123,29 @@ def fit_core(k1, p_levels, gains, terms=None):
 
     p_scale = float(np.max(p_levels))
     normalised = p_levels / p_scale
-    matrix = np.column_stack([normalised ** order for order in range(1, terms + 1)])
-    coefficients = np.linalg.lstsq(matrix.astype(complex), gains - complex(k1), rcond=None)[0]
-    return Core(k1, coefficients, p_scale)
+    remainder = gains - complex(k1)
+    held = []
+
+    # Near compression the higher orders mix with the third, so the first
+    # term comes from the gain difference of two low levels. A difference
+    # also cancels the transient's own small error against the AC k1.
+    if low is not None:
+        low = sorted(low, key=lambda pair: pair[0])
+        if len(low) != 2:
+            raise ModelError(f"the chord needs two low levels, not {len(low)}")
+        (p_first, g_first), (p_second, g_second) = low
+        if not 0.0 < p_first < p_second < np.min(p_levels):
+            raise ModelError("the low levels must be apart and below the fitted levels")
+        if not np.all(np.isfinite([g_first, g_second])):
+            raise ModelError("the low levels' gains must be finite")
+        chord = (complex(g_second) - complex(g_first)) / ((p_second - p_first) / p_scale)
+        remainder = remainder - chord * normalised
+        held = [chord]
+
+    first = len(held) + 1
+    matrix = np.column_stack([normalised ** order for order in range(first, first + terms)])
+    coefficients = np.linalg.lstsq(matrix.astype(complex), remainder, rcond=None)[0]
+    return Core(k1, np.concatenate((held, coefficients)), p_scale)
 
 
 def fit_residual_db(core, p_levels, gains):

@@ -81,6 +81,70 @@ def test_one_level_cannot_be_fitted():
 
 
 # ------------------------------------------------------------------
+# Third order from low levels
+# ------------------------------------------------------------------
+# A mild third order with a seventh that takes over near compression,
+# y = x g1 (1 - |x|^2 / PS - (|x|^2 / PH)^3). Its small-signal intercept
+# is |g1|^2 PS, and the seventh order sets most of the 1 dB point.
+
+PS = 50e-3
+PH = 8.8e-3
+LOW_LEVELS_DBM = (-16.0, -10.0)
+
+
+def hard_gain(p):
+    p = np.asarray(p)
+    return G1 * (1.0 - p / PS - (p / PH) ** 3)
+
+
+def levels_of(gain, levels_dbm):
+    return [(float(budget.watts(level)), complex(gain(budget.watts(level))))
+            for level in levels_dbm]
+
+
+def test_low_levels_give_the_small_signal_intercept():
+    high = levels_of(hard_gain, FIT_LEVELS_DBM)
+    low = levels_of(hard_gain, LOW_LEVELS_DBM)
+    figures = bench.core_figures(G1, high, low)
+    assert figures["oip3_dbm"] == pytest.approx(10 * np.log10(abs(G1) ** 2 * PS / 1e-3), abs=0.1)
+    assert figures["fit_residual_db"] < 1e-3
+
+    # the levels near compression alone read the seventh order as a weak third
+    assert bench.core_figures(G1, high)["oip3_dbm"] > figures["oip3_dbm"] + 5.0
+
+
+def test_low_levels_keep_the_1db_point_of_the_near_levels():
+    high = levels_of(hard_gain, FIT_LEVELS_DBM)
+    figures = bench.core_figures(G1, high, levels_of(hard_gain, LOW_LEVELS_DBM))
+    grid = np.linspace(1e-5, 5e-3, 200001)
+    fall = -20 * np.log10(np.abs(hard_gain(grid) / G1))
+    p1db_in = grid[np.argmax(fall >= 1.0)]
+    assert figures["p1db_in_dbm"] == pytest.approx(10 * np.log10(p1db_in / 1e-3), abs=0.05)
+
+
+def test_low_levels_leave_a_cubic_exact():
+    figures = bench.core_figures(G1, cubic_levels(am_pm=0.2),
+                                 levels_of(lambda p: cubic_gain(p, am_pm=0.2), LOW_LEVELS_DBM))
+    exact = bench.core_figures(G1, cubic_levels(am_pm=0.2))
+    for name in ("p1db_dbm", "oip3_dbm", "am_pm_p1db_deg"):
+        assert figures[name] == pytest.approx(exact[name], abs=1e-6)
+
+
+def test_a_common_gain_error_cancels_in_the_chord():
+    # the transient reads every level a little off the AC k1
+    error = 1.0 - 0.001 - 0.004j
+    core = budget.fit_core(G1, *zip(*levels_of(lambda p: error * cubic_gain(p), FIT_LEVELS_DBM)),
+                           low=levels_of(lambda p: error * cubic_gain(p), LOW_LEVELS_DBM))
+    assert core.coefficients[0] / core.p_scale == pytest.approx(-error * G1 / P0, rel=1e-9)
+
+
+@pytest.mark.parametrize("low_dbm", [(-16.0,), (-16.0, -10.0, -7.0), (-10.0, -10.0), (-16.0, 4.0)])
+def test_low_levels_must_be_two_apart_and_below(low_dbm):
+    with pytest.raises(ModelError):
+        bench.core_figures(G1, cubic_levels(), levels_of(cubic_gain, low_dbm))
+
+
+# ------------------------------------------------------------------
 # Two tones
 # ------------------------------------------------------------------
 

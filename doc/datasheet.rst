@@ -419,22 +419,22 @@ mode of section 6.3, which lies outside the specified conditions.
      - loop
    * - Model output P1dB
      - at least 13 dBm
-     - 17.69
-     - 16.95
+     - 17.62
+     - 16.90
      - ss_hot
-     - model
+     - model, revision 6160628
    * - Model gain against transistors at the drive level
      - at most 0.5 dB
-     - 0.03
+     - 0.01
      - 
      - tt only
-     - model
+     - model, revision 6160628
    * - OIP3 from the model, tones 1 MHz apart (stretch)
      - at least 24 dBm
-     - 28.9
-     - 28.6
-     - ss_hot
-     - model
+     - 29.9
+     - 29.0
+     - ff_hot
+     - model, revision 6160628; transistors 29.91 dBm at tt (section 7.1)
    * - PAE at the transistors' P1dB (stretch)
      - at least 25 %
      - 27.2
@@ -804,10 +804,13 @@ with it (0.3 V at 25 uA).
 
 The link-budget model (the `model` bench) splits the small-signal gain into
 the input mismatch, the input network's loss, the die's power gain from
-RFIN to the drain, and the output network's loss, and fits a complex
-polynomial core to single-level transients at 3, 5 and 7 dBm available.
-Its figures below come from the whole sign-off of revision f1148fe on the
-C-only extracted core.
+RFIN to the drain, and the output network's loss. Its polynomial core
+takes the third-order term from the complex gain difference of single
+tones at -16 and -10 dBm available, where the third order leads, and fits
+the higher terms to single tones at 3, 5 and 7 dBm with the small-signal
+gain held. Its figures below come from the model bench at the five
+corners at revision 6160628 (`signoff sim signoff/pipadrive.toml model`,
+every leaf from its C-only extraction, circuits of bf1855f).
 
 .. list-table::
    :header-rows: 1
@@ -820,23 +823,23 @@ C-only extracted core.
      - ff_hot
      - ff_cold
    * - Input mismatch loss (dB)
-     - 0.06
-     - 0.02
-     - 0.05
-     - 0.07
-     - 0.13
+     - 0.01
+     - 0.03
+     - 0.00
+     - 0.04
+     - 0.03
    * - Input network loss (dB)
-     - 0.38
+     - 0.44
+     - 0.46
      - 0.39
-     - 0.34
-     - 0.41
-     - 0.37
+     - 0.49
+     - 0.42
    * - Die power gain, RFIN to drain (dB)
-     - 13.83
-     - 13.01
-     - 14.46
-     - 13.11
-     - 14.41
+     - 14.02
+     - 13.36
+     - 14.62
+     - 13.40
+     - 14.53
    * - Output network loss (dB)
      - 0.23
      - 0.23
@@ -844,83 +847,135 @@ C-only extracted core.
      - 0.23
      - 0.23
    * - Small-signal gain, S21 (dB)
-     - 13.16
-     - 12.36
-     - 13.83
-     - 12.39
-     - 13.68
+     - 13.34
+     - 12.63
+     - 13.99
+     - 12.64
+     - 13.85
    * - Gain at the 1 dBm drive level (dB)
-     - 12.88
-     - 12.10
-     - 13.50
-     - 12.15
-     - 13.41
+     - 13.05
+     - 12.35
+     - 13.68
+     - 12.37
+     - 13.60
    * - Input P1dB, available (dBm)
-     - 5.59
-     - 5.64
-     - 4.85
-     - 6.33
-     - 5.76
+     - 5.28
+     - 5.26
+     - 4.59
+     - 5.97
+     - 5.37
    * - Output P1dB (dBm)
-     - 17.75
-     - 17.00
-     - 17.68
-     - 17.72
-     - 18.44
+     - 17.62
+     - 16.90
+     - 17.57
+     - 17.61
+     - 18.22
    * - AM-PM at P1dB (deg)
-     - 2.7
-     - 1.9
-     - 2.9
+     - 2.8
+     - 2.0
+     - 3.2
      - 2.5
-     - 3.7
+     - 3.9
    * - OIP3, tones 1 MHz apart (dBm)
-     - 29.3
+     - 29.9
+     - 29.2
+     - 31.1
      - 29.0
-     - 29.3
-     - 29.1
-     - 29.5
+     - 32.0
    * - Class A ceiling of the swing (dBm)
      - 18.6
      - 17.5
-     - 17.9
+     - 18.0
      - 19.4
-     - 19.8
+     - 19.7
    * - Class A ceiling of the current (dBm)
-     - 17.7
      - 17.8
      - 17.8
+     - 17.8
      - 17.7
-     - 17.7
+     - 17.8
    * - Noise figure (dB)
-     - 4.18
-     - 4.55
-     - 4.18
-     - 4.22
-     - 3.95
+     - 4.42
+     - 4.73
+     - 4.45
+     - 4.39
+     - 4.16
    * - Output noise density (dBm/Hz)
+     - -156.1
+     - -155.7
      - -156.5
-     - -156.2
+     - -156.0
      - -156.9
-     - -156.4
-     - -157.3
 
 The transistor run at the drive level, which the fit never used, gave
-12.91 dB at tt against the model's 12.88 dB (gain error 0.03 dB). The model
-P1dB lies 0.1 dB above the drive bench's own 1 dB point at tt (17.63 dBm),
-because the fit holds the AC small-signal gain while the drive bench takes
-its reference from a -20 dBm transient. The swing ceiling is set by the
-knee of the array's output curve at twice the idle current (0.6 V at tt)
-and the drain load in parallel form (47.4 ohm at tt), the current ceiling by the
-idle array current. The polynomial core is memoryless, so the tone spacing
-only places the products. The noise figure includes the 50 ohm load's own
-noise referred to the input. In the same runs a lone res_high_po and a lone
-res_generic_po gave thermal noise of 1.00 times 4kTR, so the poly resistors
-make their noise in .noise.
+13.07 dB at tt against the model's 13.05 dB (gain error 0.01 dB). The swing
+ceiling is set by the knee of the array's output curve at twice the idle
+current (0.6 V at tt) and the drain load in parallel form (47.4 ohm at tt),
+the current ceiling by the idle array current. The polynomial core is
+memoryless, so the tone spacing only places the products. The noise
+figure includes the 50 ohm load's own noise referred to the input. In the
+same runs a lone res_high_po and a lone res_generic_po gave thermal noise
+of 1.00 times 4kTR, so the poly resistors make their noise in .noise.
 
-A model run costs about 3 minutes at tt (the three fit levels and the drive
-level, each a 150 ns transient of the extracted core) and 2.3 minutes at
-the other corners, against about 6 minutes for the drive bench's nine
-levels.
+7.1 Linearity on the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two_tone bench drives the amplifier with two equal tones at 899.5 and
+900.5 MHz and fits every product up to the seventh order on the raw time
+points over one envelope period (1 us) after 160 ns of settling, with
+steps of at most 12.5 ps. The table sets its intercept beside the model's
+at each corner, both on the extracted leaves (C-only), at -16 dBm
+available a tone, where the third order leads. The tt figures come from
+`make two_tone` at revision 6160628 (doc/two_tone.md), and those of the
+other corners from the two_tone bench at revision b123bdc, whose circuits
+and bench are the same. The model's figures come from the model bench at
+the five corners at 6160628, and before the change at 62d1146.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 18 18
+
+   * - Corner
+     - Transistors, OIP3
+     - Model, OIP3
+     - Model before the low-level fit
+     - IM3 slope, -16 to -10 dBm
+   * - tt
+     - 29.91 dBm
+     - 29.90 dBm
+     - 28.95 dBm
+     - 3.04
+   * - ss_hot
+     - 29.14 dBm
+     - 29.21 dBm
+     - 28.61 dBm
+     - 3.06
+   * - ss_cold
+     - 31.16 dBm
+     - 31.09 dBm
+     - 28.93 dBm
+     - 3.09
+   * - ff_cold
+     - 32.37 dBm
+     - 31.99 dBm
+     - 29.17 dBm
+     - 3.03
+   * - ff_hot
+     - 28.97 dBm
+     - 29.01 dBm
+     - 28.80 dBm
+     - 2.99
+
+At tt the transistors give 29.73 dBm at -10 dBm a tone, with IM3 at -52.9
+dBc. Before the third-order term was taken from low levels, the model read
+up to 3.2 dB low at ff_cold (Design failures, section 57). The intercept
+converges to first order in the time step: at tt it read 30.09, 29.92 and
+29.82 dBm at 25, 12.5 and 6.25 ps, so the 12.5 ps figure may be about
+0.1 dB high, and the model's own 25 ps levels carry the same bias.
+
+A model run costs about 4 minutes at a corner (five levels and the drive
+level at tt, each a 150 ns transient of the extracted leaves), against
+about 6 minutes for the drive bench's nine levels.
 
 8. Typical curves
 -----------------
@@ -1073,10 +1128,12 @@ each figure.
      - EN low, 8 dBm available (the deck parameter p_avail) for 200 ns, supply current, isolation and gate bus peak over the last 20 ns; no row, run at eight levels and five corners by `make off_state`
    * - sweep
      - one level a run (the deck parameter p_avail), otherwise as one level of the drive bench; no row, run at tt and ss_hot by `make sweep`
+   * - two_tone
+     - two equal tones at 899.5 and 900.5 MHz from one 50 ohm source, -16 and -10 dBm available a tone, each 1.16 us at steps of at most 12.5 ps; every product up to the seventh order fitted over the last 1 us; no row, run at tt with the model by `make two_tone`
    * - vswr
      - 50 ohm source, output port loaded by a lossless 50 ohm line ending in 50 x VSWR ohm (deck parameters vswr and phase, eight phases 45 degrees apart), -6, -2, 1, 3.5 and 6 dBm available, each 150 ns as in the drive bench; stress and supply current over the last 20 ns, spurs over the last 100 ns; no row, run at 3:1 and 6:1 at tt and ff_cold by `make vswr`
    * - model
-     - DC sweeps of pa_core alone, .op of the amplifier and of single copies of the error amplifier's key devices at its node voltages, AC and .noise of the amplifier at 900 MHz, single-level transients as in the drive bench at 3, 5 and 7 dBm (9, 11 and 13 dBm added where the 1 dB point is not yet inside), and one at 1 dBm at tt
+     - DC sweeps of pa_core alone, .op of the amplifier and of single copies of the error amplifier's key devices at its node voltages, AC and .noise of the amplifier at 900 MHz, single-level transients as in the drive bench at -16 and -10 dBm for the third order and at 3, 5 and 7 dBm for the higher terms (9, 11 and 13 dBm added where the 1 dB point is not yet inside), and one at 1 dBm at tt
 
 11. Layout
 ----------

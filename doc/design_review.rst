@@ -12,10 +12,8 @@ D2, and the first simulations of the whole amplifier added D3. The first cut
 was then reviewed by runs on copies of it and by a reader of the revised
 plan (V1 to V9), and the drawn core added D4. The drawn core and the model
 were reviewed in turn by runs on copies of them and by a reader of the
-revised plan (W1 to W12). W3, W4 and W5 belong to the ratings and curves
-and are not yet in the table. The silicon-true core was reviewed by runs on
-copies of it and by a reader of the revised plan (X1 to X12). X3, X4 and
-X12 belong to the ratings and are not yet in the table.
+revised plan (W1 to W12). The silicon-true core was reviewed by runs on
+copies of it and by a reader of the revised plan (X1 to X12).
 
 2. Findings
 -----------
@@ -171,6 +169,11 @@ The table lists each finding with its severity, the fix and the run that covers 
      - moderate
      - The vswr bench (a lossless line ending in 50 x VSWR ohm, eight phases) sets ratings under mismatch: 2.9 dBm into 3:1 and 2.1 dBm into 6:1 at ff_cold. The 3:1 rating lies above the 1 dBm drive level and under the 1 dB input point, which is stated as a limit of use (failure 56).
      - make vswr (doc/vswr.md); datasheet section 4.1
+   * - W4
+     - The model's OIP3 was never set beside a transistor two-tone, and its core was fitted near compression.
+     - moderate
+     - A two-tone bench fits every product on the raw points over one envelope period. The model takes its third order from single tones at -16 and -10 dBm and lies within 0.4 dB of the transistors at every corner (failure 57).
+     - make two_tone (doc/two_tone.md); datasheet section 7.1
    * - W5
      - The gain and PAE curve had no point between -7 and 13.8 dBm output.
      - moderate
@@ -231,6 +234,11 @@ The table lists each finding with its severity, the fix and the run that covers 
      - moderate
      - The off state under drive is tabulated at the five corners from -10 to 8 dBm. The drive couples through Cin onto the clamped gate bus, whose peaks reach 0.73 to 0.78 V at 8 dBm, and the input reaches the load through Rf-Cf (14.2 to 15.4 dB). The supply current stays under 10 uA up to 2.2 dBm at ff_hot and 5.6 dBm at tt. No circuit change was made.
      - make off_state (doc/off_state.md); datasheet section 6
+   * - X4
+     - The transistor two-tone at tt gave OIP3 30.1 to 30.3 dBm against the model's 29.3 dBm.
+     - minor
+     - As W4. On the present circuits the transistors give 29.91 dBm at -16 dBm a tone (slope 3.04) and the model 29.90 dBm.
+     - make two_tone
    * - X5
      - The kit's Magic generator stops a MIM at 30 um, while Cin, Cf and Cdec are larger.
      - minor

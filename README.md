@@ -125,8 +125,9 @@ The link-budget model in model/ is the `model` bench, a command that
 simulates its own runs at each corner through the same extracted leaves. It
 splits the small-signal S21 into the input mismatch, the input network's
 loss, the die's power gain and the output network's loss, and fits a
-complex polynomial core (AM-AM and AM-PM) to single-level transients at 3,
-5 and 7 dBm available. From the core it predicts the output P1dB, OIP3 with
+complex polynomial core (AM-AM and AM-PM) to single-level transients, its
+third-order term from the gain difference at -16 and -10 dBm available
+and its higher terms from 3, 5 and 7 dBm. From the core it predicts the output P1dB, OIP3 with
 two tones 1 MHz apart and the gain at the 1 dBm drive level, and a
 transistor run at that level, which the fit never used, gives the gain
 error. DC sweeps of pa_core alone give the array's gm/ID and knee, an .op of
@@ -177,13 +178,15 @@ model's link budget and the plots.
 | sparam.k_min at 25 uA (own row)          | above 1         | 1.191 | 1.134 | ff_cold |
 | sparam.delta_max at 25 uA (own row)      | below 1         | 0.905 | 0.907 | ss_cold |
 | loop.pm_deg at 25 uA (own row)           | at least 50 deg | 77.9 | 74.7 | ff_hot |
-| model.p1db_dbm                           | at least 13 dBm | 17.69 | 16.95 | ss_hot |
-| model.gain_error_db                      | at most 0.5 dB  | 0.03 | | tt only |
-| model.oip3_dbm (stretch)                 | at least 24 dBm | 28.9 | 28.6 | ss_hot |
+| model.p1db_dbm                           | at least 13 dBm | 17.62 | 16.90 | ss_hot |
+| model.gain_error_db                      | at most 0.5 dB  | 0.01 | | tt only |
+| model.oip3_dbm (stretch)                 | at least 24 dBm | 29.9 | 29.0 | ff_hot |
 | drive.pae_pct (stretch)                  | at least 25 %   | 27.2 | | tt only |
 
-The drive level is 1 dBm available from a 50 ohm source, and the
-small-signal level -20 dBm. The die rows hold K and abs(delta) of the die
+The three model rows come from the model bench at the five corners at
+revision 6160628, after its third-order term was taken from single tones
+at -16 and -10 dBm, with the same circuits. The drive level is 1 dBm
+available from a 50 ohm source, and the small-signal level -20 dBm. The die rows hold K and abs(delta) of the die
 alone between 50 ohm ports from 100 MHz to 6 GHz, with no board part. The
 Q-100 rows hold them with the board's inductors at Q 100. The 25 uA rows
 hold the low-power mode, which lies outside the specified conditions. The
@@ -244,8 +247,8 @@ revision and netlists.
 
 ### 4.3 Ratings, curves and the off state
 
-Runs outside CI set the figures of the datasheet's ratings and curves, each
-on the extracted leaves (C-only) with the circuits of bf1855f:
+Runs outside CI set the figures of the datasheet's ratings, linearity and
+curves, each on the extracted leaves (C-only) with the circuits of bf1855f:
 
 - `make vswr` (doc/vswr.md) loads the output with 3:1 and 6:1 at eight
   phases at tt and ff_cold. The cells' gate-drain voltage reaches 5.5 V at
@@ -257,6 +260,9 @@ on the extracted leaves (C-only) with the circuits of bf1855f:
   supply current against output power at tt and ss_hot. The 1 dB point is
   17.60 dBm out at 5.27 dBm available at tt, with PAE 27.2% and AM-PM
   +3.3 degrees.
+- `make two_tone` (doc/two_tone.md) sets a transistor two-tone at tt
+  beside the model. At -16 dBm a tone OIP3 is 29.91 dBm on the transistors
+  and 29.90 dBm in the model, with an IM3 slope of 3.04 to -10 dBm.
 - `make off_state` (doc/off_state.md) drives RFIN with EN low at the five
   corners. The supply current stays under 10 uA up to 2.2 dBm available at
   ff_hot, and the isolation is 14.2 to 15.4 dB.
@@ -303,6 +309,7 @@ These targets run outside CI, and their results are recorded:
 | `off_state`  | shutdown_drive at eight levels from -10 to 8 dBm at the five corners, into doc/off_state.md |
 | `vswr`       | the load-mismatch bench at 3:1 and 6:1, eight phases, tt and ff_cold, into doc/vswr.md |
 | `sweep`      | one level a run from -20 to 9 dBm at tt and ss_hot, into doc/sweep.md and doc/sweep.png |
+| `two_tone`   | the transistor two-tone at -16 and -10 dBm a tone and the model at tt, into doc/two_tone.md |
 | `supply`     | VDD-to-VBIAS gain and the 5 ns and 100 ns supply steps, one corner            |
 
 ## 6. Layout of the repository

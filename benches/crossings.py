@@ -91,6 +91,25 @@ def read_run(text, benches, corners):
 
 
 
+def swept_sim(config, bench, corners, sweeps, jobs, out):
+    """One 'signoff sim' of a bench over corners and swept parameters.
+
+    Returns the netlist line that signoff printed and the failures of the
+    call itself, as lines for a report.
+    """
+    command = ['signoff', 'sim', config, bench, '--corner', ','.join(corners)]
+    for name, values in sweeps.items():
+        command += ['--at', f'{name}=' + ','.join(str(value) for value in values)]
+    run = subprocess.run(command + ['-j', str(jobs), '--out', str(out)],
+                         capture_output=True, text=True)
+    netlists = next((line for line in run.stdout.splitlines()
+                     if line.startswith('Not a sign-off.')), 'netlists not reported')
+    errors = []
+    if run.returncode != 0:
+        tail = (run.stdout + run.stderr).strip().splitlines()[-3:]
+        errors.append(f'signoff sim exited {run.returncode}: ' + ' / '.join(tail))
+    return netlists, errors
+
 def read_posts(out, bench, corner, params):
     """Figures that the post script printed for one run of a swept 'signoff sim'.
 

@@ -11,11 +11,10 @@ Usage: python3 benches/off_state.py [JOBS]
 """
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from crossings import read_posts, revision
+from crossings import read_posts, revision, swept_sim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = 'signoff/pipadrive.toml'
@@ -25,17 +24,6 @@ CORNERS = ['tt', 'ss_hot', 'ss_cold', 'ff_cold', 'ff_hot']
 LEVELS = [-10, -5, -2, 0, 2, 4, 6, 8]
 LIMIT_UA = 10.0
 FIELDS = ['p_avail_dbm', 'ioff_ma', 'isolation_db', 'gate_peak_v', 'gate_mean_v']
-
-
-def simulate(jobs):
-    run = subprocess.run(['signoff', 'sim', CONFIG, 'shutdown_drive',
-                          '--corner', ','.join(CORNERS),
-                          '--at', 'p_avail=' + ','.join(str(level) for level in LEVELS),
-                          '-j', str(jobs), '--out', str(OUT)],
-                         capture_output=True, text=True)
-    netlists = next((line for line in run.stdout.splitlines()
-                     if line.startswith('Not a sign-off.')), 'netlists not reported')
-    return run, netlists
 
 
 def collect():
@@ -106,11 +94,9 @@ def report(table, errors, netlists):
 def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 4
     os.chdir(ROOT)
-    run, netlists = simulate(jobs)
+    netlists, failed = swept_sim(CONFIG, 'shutdown_drive', CORNERS, {'p_avail': LEVELS}, jobs, OUT)
     table, errors = collect()
-    if run.returncode != 0:
-        tail = (run.stdout + run.stderr).strip().splitlines()[-3:]
-        errors.append(f'signoff sim exited {run.returncode}: ' + ' / '.join(tail))
+    errors += failed
     report(table, errors, netlists)
     print(RESULTS.read_text())
     if errors:

@@ -10,13 +10,12 @@ doc/vswr.md.
 Usage: python3 benches/vswr.py [JOBS]
 """
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from crossings import read_posts, revision
+from crossings import read_posts, revision, swept_sim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = 'signoff/pipadrive.toml'
@@ -32,17 +31,6 @@ LEVEL_FIELDS = [('p_avail_dbm', 'Available dBm', '{:.1f}'),
                 ('drain_v', 'Drain V', '{:.2f}'),
                 ('idd_ma', 'Supply mA', '{:.1f}'),
                 ('spur_dbc', 'Spur dBc', '{:.0f}')]
-
-
-def simulate(jobs):
-    run = subprocess.run(['signoff', 'sim', CONFIG, 'vswr', '--corner', ','.join(CORNERS),
-                          '--at', 'vswr=' + ','.join(str(r) for r in RATIOS),
-                          '--at', 'phase=' + ','.join(str(p) for p in PHASES),
-                          '-j', str(jobs), '--out', str(OUT)],
-                         capture_output=True, text=True)
-    netlists = next((line for line in run.stdout.splitlines()
-                     if line.startswith('Not a sign-off.')), 'netlists not reported')
-    return run, netlists
 
 
 def levels_of(figures):
@@ -169,11 +157,10 @@ def report(runs, errors, netlists):
 def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 4
     os.chdir(ROOT)
-    run, netlists = simulate(jobs)
+    netlists, failed = swept_sim(CONFIG, 'vswr', CORNERS, {'vswr': RATIOS, 'phase': PHASES},
+                                 jobs, OUT)
     runs, errors = collect()
-    if run.returncode != 0:
-        tail = (run.stdout + run.stderr).strip().splitlines()[-3:]
-        errors.append(f'signoff sim exited {run.returncode}: ' + ' / '.join(tail))
+    errors += failed
     report(runs, errors, netlists)
     print(RESULTS.read_text())
     if errors:

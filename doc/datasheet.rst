@@ -1187,8 +1187,10 @@ Each script also prints the current density of its wide nets and via
 arrays against half the kit's tech LEF figure, and fails over it. The
 core's drain leaves at both ends of its bus, which carries 2.67 mA/um a
 half at the 64 mA that the rated drive draws at ff_cold (78% of half the
-figure). Under a 6:1 load mismatch (93 mA) the bus would reach 114% and
-the source strips' via1 103%, which the ratings under mismatch must cover.
+figure). The check also holds at 74 mA, the highest supply current at a
+rated drive into 3:1 or 6:1 (section 4.1), where the bus reaches 91% and
+the source strips' via1 82%. The 96.4 mA drawn at 6 dBm into 6:1 at
+ff_cold lies beyond the rating and is printed only (118% on the bus).
 
 .. figure:: pa_core_layout.png
 

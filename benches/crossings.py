@@ -82,13 +82,14 @@ def read_run(text, benches, corners):
             netlists = match.group(1)
         match = FIGURES.match(line)
         if match and match.group(1) in benches and match.group(2) in corners:
-            for item in match.group(3).split(','):
+            # signoff shortens a long line of figures with "and N more"
+            shown = re.sub(r' and \d+ more$', '', match.group(3))
+            for item in shown.split(','):
                 key, value = item.strip().split('=')
                 figures[(match.group(1), match.group(2), key)] = float(value)
         if ROW.match(line):
             rows.append(line.strip())
     return figures, rows, netlists
-
 
 
 def swept_sim(config, bench, corners, sweeps, jobs, out):
@@ -109,6 +110,7 @@ def swept_sim(config, bench, corners, sweeps, jobs, out):
         tail = (run.stdout + run.stderr).strip().splitlines()[-3:]
         errors.append(f'signoff sim exited {run.returncode}: ' + ' / '.join(tail))
     return netlists, errors
+
 
 def read_posts(out, bench, corner, params):
     """Figures that the post script printed for one run of a swept 'signoff sim'.
@@ -146,10 +148,12 @@ def simulate(job):
     return bench, corner, figures, rows, error, netlists
 
 
-def revision():
+def revision(*folders):
+    """Short revision, marked where a folder that the run reads has changed."""
     head = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'],
                           capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(['git', 'status', '--porcelain', '--', 'netlist', 'benches'],
+    dirty = subprocess.run(['git', 'status', '--porcelain', '--',
+                            *(folders or ('netlist', 'benches'))],
                            capture_output=True, text=True).stdout.strip()
     return head + (' with uncommitted changes' if dirty else '')
 

@@ -398,7 +398,6 @@ def supply(folder):
         emit(f"dip_{label}_db", max(dips))
 
 
-
 def vswr(folder):
     """Stress, load power, supply current and spurs of each level into a mismatched load."""
     paths = sorted(folder.glob("vswr_*.raw"), key=lambda path: int(path.stem.split("_")[1]))

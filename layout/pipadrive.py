@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# pipadrive.py  Layout of the macro: five leaves wired
+# ------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import gdstk
+
+from devices import (MET1, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4, SHEET,
+                     Density, Sheet, parallel)
+
+OUTPUT = pathlib.Path("build/gds/pipadrive.gds")
+LEAVES = ["pa_core", "pa_input", "pa_feedback", "pa_bias", "pa_enable"]
+
+# ---------------------------------------------------------------- floorplan
+# The core sits at the origin as drawn. The input leaf stands over the gate
+# bus's centre, the feedback leaf over its left half and the bias loop,
+# mirrored, over its right half, with the enable block above the loop. VBIAS
+# and RDRAIN run in a channel between the core and the leaves above it. The
+# drain leaves both ends of the core and meets at the centre of the bottom
+# edge, so the two halves of the drain bus carry equal current.
+GATE_BUS        = (24.66, 33.0)      # core's met2 to met4 gate bus
+CORE_TOP        = 35.0
+CORE_END        = 266.25             # core's metal ends
+DRAIN_BUS       = (7.0, 13.0)
+VSS_STRAP       = (-35.77, -5.77)
+REPLICA_VBIAS   = (-2.0, -1.0)       # met1 riser out of the core
+REPLICA_RDRAIN  = (-0.105, 0.895)    # met3 riser out of the core
+
+LEAF_BOTTOM     = 47.0               # lower edge of the leaves above the channel
+INPUT_X         = 0.0
+FEEDBACK_X      = -170.0
+BIAS_X          = 342.0              # mirror line of pa_bias: x = BIAS_X - x'
+ENABLE_X        = 219.5              # pa_enable turned half round about here
+ENABLE_Y        = 157.0
+STRAP_DROP      = 6.6                # input and feedback GATE strap below their origin
+
+VBIAS_RUN       = (36.5, 38.5)       # met1 along the channel
+RDRAIN_RUN      = (42.5, 45.5)       # met2 along the channel
+FEED_HALF       = (2.5, 14.0)        # input feed beside the RDRAIN riser
+FEEDBACK_FEED   = (-180.0, -160.0)
+
+DRAIN_PAD       = (1.0, 19.0)        # met3 and met4 beyond each end of the bus
+RISER           = (270.0, 284.0)     # met5 down each side
+BOTTOM          = (-52.0, -38.0)     # met5 drain strap along the bottom edge
+VSS_COLUMN      = (288.0, 310.0)     # met3 and met4 down to the corner pins
+VSS_RISER       = (276.0, 280.0)     # met2 up to the bias loop's VSS bar
+RFIN_STRAP_TOP  = LEAF_BOTTOM + STRAP_DROP + 90.2
+IREF_X          = (82.6, 84.6)       # met3 between the input leaf and the loop
+VDD_X           = (95.0, 101.0)      # met5 down to the loop's load rail
+TOP_EDGE        = 178.0
+PIN_DEPTH       = 2.0
+
+# ---------------------------------------------------------------- rated currents
+# DC supply current into the drain, the largest seen at any drive into any
+# load (6 dBm into 6:1 at ff_cold, beyond the rating), split equally by the
+# two ends of the core. The rms of a drain that swings between cut-off and
+# twice its mean is at most sqrt(2) times the mean.
+BEYOND_MA       = 96.4
+RMS_FACTOR      = math.sqrt(2)
+
+DRAWN = {}
+
+
+# ---------------------------------------------------------------- placement
+def bias(x, y):
+    """pa_bias's own coordinates in the macro's."""
+    return BIAS_X - x, LEAF_BOTTOM + y
+
+
+def enable(x, y):
+    """pa_enable's own coordinates in the macro's."""
+    return ENABLE_X - x, ENABLE_Y - y
+
+
+def box(corner_a, corner_b):
+    (xa, ya), (xb, yb) = corner_a, corner_b
+    return min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb)
+
+
+# ---------------------------------------------------------------- wiring
+METALS = [MET1, MET2, MET3, MET4, MET5]
+MARGIN = {VIA1: 0.085, VIA2: 0.085, VIA3: 0.09, VIA4: 0.32}
+BELOW = {MET2: VIA1, MET3: VIA2, MET4: VIA3, MET5: VIA4}
+
+
+def stack(sheet, x0, y0, x1, y1, low, high, pads=None):
+    """Pads from low to high metal with full cut arrays between them.
+
+    pads may give a larger box for some metals; the cuts stay in the
+    overlap of each pair.
+    """
+    pads = pads or {}
+    span = METALS[METALS.index(low):METALS.index(high) + 1]
+    counts = {}
+    for metal in span:
+        sheet.rect(metal, *pads.get(metal, (x0, y0, x1, y1)))
+    for lower, upper in zip(span, span[1:]):
+        via = BELOW[upper]
+        a = pads.get(lower, (x0, y0, x1, y1))
+        b = pads.get(upper, (x0, y0, x1, y1))
+        inner = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+        m = MARGIN[via]
+        counts[via] = sheet.cuts(via, inner[0] + m, inner[1] + m, inner[2] - m, inner[3] - m)
+    return counts
+
+
+def core_side(top):
+    """Gate feeds, the channel and the drain and VSS exits."""
+    # input feed at the gate bus's centre, either side of the RDRAIN riser
+    for sign in (1, -1):
+        a, b = sorted((sign * FEED_HALF[0], sign * FEED_HALF[1]))
+        for layer in (MET3, MET4):
+            top.rect(layer, a, GATE_BUS[1] - 3.0, b, LEAF_BOTTOM + 1.0)
+
+    # feedback feed at its own centre
+    for layer in (MET3, MET4):
+        top.rect(layer, FEEDBACK_FEED[0], GATE_BUS[1] - 3.0, FEEDBACK_FEED[1],
+                 LEAF_BOTTOM + 1.0)
+
+    # pa_bias GATE stub down into the bus
+    gx0, _, gx1, _ = box(bias(125.3, 0), bias(126.3, 0))
+    top.rect(MET3, gx0, GATE_BUS[1] - 3.0, gx1, LEAF_BOTTOM + 1.0)
+
+    # RDRAIN: replica riser and the loop's riser joined on met2
+    rx0, _, rx1, _ = box(bias(205.735, 0), bias(206.335, 0))
+    top.rect(MET3, REPLICA_RDRAIN[0], CORE_TOP - 1.0, REPLICA_RDRAIN[1], RDRAIN_RUN[1])
+    top.rect(MET2, REPLICA_RDRAIN[0] - 0.3, RDRAIN_RUN[0], rx1 + 0.7, RDRAIN_RUN[1])
+    DRAWN["RDRAIN via2, replica"] = stack(
+        top, REPLICA_RDRAIN[0], RDRAIN_RUN[0], REPLICA_RDRAIN[1], RDRAIN_RUN[1],
+        MET2, MET3)[VIA2]
+    top.rect(MET3, rx0, RDRAIN_RUN[0], rx1, LEAF_BOTTOM + 1.0)
+    DRAWN["RDRAIN via2, loop"] = stack(
+        top, rx0 - 0.7, RDRAIN_RUN[0], rx1 + 0.7, RDRAIN_RUN[1], MET2, MET3)[VIA2]
+
+    # VBIAS: replica gate out along met1 to the loop's met4 track
+    top.rect(MET1, REPLICA_VBIAS[0], CORE_TOP - 1.0, REPLICA_VBIAS[1], VBIAS_RUN[1])
+    vx0, _, vx1, _ = box(bias(37.0, 0), bias(41.0, 0))
+    top.rect(MET1, REPLICA_VBIAS[0], VBIAS_RUN[0], vx1, VBIAS_RUN[1])
+    stack(top, vx0, VBIAS_RUN[0], vx1, VBIAS_RUN[1], MET1, MET4)
+    top.rect(MET4, vx0, VBIAS_RUN[0], vx1, LEAF_BOTTOM + 2.2)
+    DRAWN["VBIAS drop"] = (vx0, vx1)
+
+    # drain: pads beyond each end, up to met5, down each side and along the bottom
+    for sign in (1, -1):
+        a, b = sorted((sign * CORE_END, sign * RISER[1]))
+        for layer in (MET3, MET4):
+            top.rect(layer, a, DRAIN_PAD[0], b, DRAIN_PAD[1])
+        a, b = sorted((sign * (CORE_END + 1.5), sign * RISER[1]))
+        c, d = sorted((sign * RISER[0], sign * RISER[1]))
+        DRAWN["drain via3, an end"] = top.cuts(VIA3, a + 0.1, DRAIN_PAD[0] + 0.1, b - 0.1,
+                                               DRAIN_PAD[1] - 0.1)
+        top.rect(MET5, c, BOTTOM[0], d, DRAIN_PAD[1])
+        DRAWN["drain via4, an end"] = top.cuts(VIA4, c + 0.32, DRAIN_PAD[0] + 0.32,
+                                               d - 0.32, DRAIN_PAD[1] - 0.32)
+    top.rect(MET5, -RISER[1], BOTTOM[0], RISER[1], BOTTOM[1])
+
+    # VSS: the core's strap out under the risers and down to the corners
+    for sign in (1, -1):
+        a, b = sorted((sign * CORE_END, sign * VSS_COLUMN[1]))
+        c, d = sorted((sign * VSS_COLUMN[0], sign * VSS_COLUMN[1]))
+        for layer in (MET3, MET4):
+            top.rect(layer, a, VSS_STRAP[0], b, VSS_STRAP[1])
+            top.rect(layer, c, BOTTOM[0], d, VSS_STRAP[1])
+        DRAWN["VSS via3, a side"] = top.cuts(VIA3, c + 0.1, BOTTOM[0] + 0.1, d - 0.1,
+                                             VSS_STRAP[1] - 0.1)
+
+    # VSS up to the loop's bar along its lower edge
+    top.rect(MET2, VSS_RISER[0], VSS_STRAP[0] + 10.0, VSS_RISER[1], LEAF_BOTTOM + 1.2)
+    stack(top, VSS_RISER[0], VSS_STRAP[0] + 10.0, VSS_RISER[1], VSS_STRAP[1] - 1.0,
+          MET2, MET3)
+
+    # feedback's drain to the left riser on met5
+    drain_y = (LEAF_BOTTOM + STRAP_DROP + 74.16, LEAF_BOTTOM + STRAP_DROP + 80.26)
+    top.rect(MET5, -RISER[1], drain_y[0], FEEDBACK_X, drain_y[1])
+    top.rect(MET5, -RISER[1], DRAIN_PAD[0], -RISER[0], drain_y[1])
+
+
+def bias_side(top):
+    """pa_enable onto the loop's pads and tracks, and the top edge's feeds."""
+    # VREF: the reference switch's strip down, then on met5 to the string's head
+    top.rect(MET1, *box(enable(43.845, 14.0), enable(44.165, 16.0)))
+    x0, _, x1, _ = box(enable(43.0, 0), enable(45.0, 0))
+    stack(top, x0, 139.4, x1, 141.6, MET1, MET5)
+    a, b, c, d = box(bias(164.5, 19.6), bias(169.0, 22.4))
+    stack(top, a, b, c, d, MET3, MET5)
+    top.rect(MET5, x0, b, x1, 141.6)
+
+    # VRD: the switch's riser across on met4, then on met5 to RD's head
+    riser = box(enable(43.005, 11.0), enable(45.005, 14.0))
+    stack(top, *riser, MET2, MET4)
+    a, b, c, d = box(bias(200.0, 19.6), bias(204.77, 22.4))
+    top.rect(MET4, a + 0.3, riser[1], riser[2], riser[3])
+    stack(top, a + 0.3, riser[1], a + 4.3, riser[3], MET4, MET5)
+    stack(top, a, b, c, d, MET3, MET5)
+    top.rect(MET5, a + 0.3, b, a + 4.3, riser[3])
+
+    # VAMP: down on met3 onto the loop's met4 track
+    port = box(enable(63.37, 11.0), enable(64.45, 12.0))
+    stack(top, *port, MET2, MET3)
+    top.rect(MET3, port[0], 137.5, port[2], port[3])
+    stack(top, port[0] - 0.25, 137.5, port[2] + 0.25, 139.0, MET3, MET4)
+
+    # VFOL: straight down on met5 to the follower's drain bar
+    port = box(enable(18.03, 11.0), enable(24.64, 12.0))
+    pad = (port[0], port[1] - 0.6, port[2], port[3] + 0.6)
+    stack(top, *port, MET2, MET5, pads={MET4: pad, MET5: pad})
+    bar = box(bias(141.0, 49.86), bias(147.0, 50.56))
+    low = (bar[0], bar[1] - 0.6, bar[2], bar[3] + 0.6)
+    stack(top, *bar, MET2, MET5, pads={MET3: (bar[0], bar[1] - 0.15, bar[2], bar[3] + 0.15),
+                                       MET4: low, MET5: low})
+    top.rect(MET5, bar[0] + 0.3, low[1], bar[2] - 0.3, pad[3])
+
+    # A: up to met5, across and down onto the loop's met4 track past VAMP's end
+    port = box(enable(18.03, -8.6), enable(19.11, -7.6))
+    stack(top, *port, MET2, MET3)
+    wide = (port[0], port[1] - 0.3, port[2] + 4.2, port[3] + 0.3)
+    stack(top, *wide, MET3, MET4, pads={MET3: port})
+    a_x = (wide[2] - 2.2, wide[2])
+    stack(top, a_x[0], wide[1], a_x[1], wide[3], MET4, MET5)
+    top.rect(MET5, a_x[0], wide[1] - 0.3, 252.0, wide[3] + 0.3)
+    top.rect(MET5, 248.0, 138.6, 252.0, wide[3] + 0.3)
+    stack(top, 247.5, 136.6, 252.5, 140.5, MET4, MET5)
+
+    # VBIAS: up to met5 and along the top, down to the channel's drop
+    port = box(enable(20.41, -11.6), enable(22.28, -10.6))
+    pad = (port[0] - 0.3, port[1], port[2], 171.5)
+    stack(top, *port, MET2, MET5, pads={MET4: pad, MET5: pad})
+    vx0, vx1 = DRAWN["VBIAS drop"]
+    top.rect(MET5, pad[0], 169.5, vx1, 171.5)
+    top.rect(MET5, vx0, VBIAS_RUN[0], vx1, 171.5)
+    top.cuts(VIA4, vx0 + 0.32, VBIAS_RUN[0] + 2.0, vx1 - 0.32, LEAF_BOTTOM - 1.0)
+
+    # IREF: the enable clamp and the loop's mirror, out at the top edge
+    port = box(enable(23.58, -11.6), enable(25.45, -10.6))
+    top.rect(MET2, port[0], port[1], port[2], 175.6)
+    stack(top, port[0], 174.0, port[2], 175.6, MET2, MET3)
+    top.rect(MET3, IREF_X[0], 174.0, port[2], 175.6)
+    top.rect(MET3, IREF_X[0], 104.9, IREF_X[1], TOP_EDGE)
+    stub = box(bias(252.275, 58.29), bias(255.96, 58.89))
+    top.rect(MET2, IREF_X[0], stub[1], stub[2], stub[3])
+    stack(top, IREF_X[0], stub[1], IREF_X[1], stub[3], MET2, MET3,
+          pads={MET3: (IREF_X[0], 104.9, IREF_X[1], 106.3)})
+
+    # VDD: the enable rail's left end and the loop's load rail, out at the top edge
+    rail = box(enable(65.95, -2.5), enable(65.95, -1.05))
+    top.rect(MET1, 150.0, rail[1], rail[0] + 0.1, rail[3])
+    stack(top, 150.0, rail[1], 152.5, rail[3], MET1, MET4)
+    top.rect(MET4, VDD_X[0], rail[1] - 0.45, 152.5, rail[3] + 0.4)
+    stack(top, VDD_X[0], rail[1] - 0.45, VDD_X[1], rail[3] + 0.4, MET4, MET5)
+    load = box(bias(247.0, 74.89), bias(241.0, 76.07))
+    thick = (load[0], load[1] - 0.7, load[2], load[3] + 0.5)
+    stack(top, *load, MET1, MET5,
+          pads={MET2: (load[0], load[1] + 0.06, load[2], load[3] - 0.2),
+                MET3: thick, MET4: thick, MET5: thick})
+    top.rect(MET5, VDD_X[0], thick[1], VDD_X[1], TOP_EDGE)
+
+    # VSS: the enable rail's right end onto the loop's spine
+    rail = box(enable(-1.5, -3.6), enable(-1.5, -2.95))
+    top.rect(MET1, rail[0] - 0.1, rail[1], rail[0] + 2.5, rail[3])
+    stack(top, rail[0] + 0.8, rail[1], rail[0] + 2.5, rail[3], MET1, MET2)
+    stack(top, rail[0] + 0.5, rail[1] - 0.45, rail[0] + 2.5, rail[3] + 0.4, MET2, MET3,
+          pads={MET2: (rail[0] + 0.8, rail[1], rail[0] + 2.5, rail[3])})
+    spine = box(bias(64.0, 63.0), bias(62.4, 0))
+    top.rect(MET3, rail[0] + 0.5, rail[1] - 0.45, spine[2], rail[3] + 0.4)
+    top.rect(MET3, spine[0], spine[3], spine[2], rail[3] + 0.4)
+
+    # EN: straight up to the top edge
+    port = box(enable(-1.5, -4.54), enable(0.65, -3.48))
+    stack(top, *port, MET2, MET3)
+    top.rect(MET3, port[0] + 0.15, port[1], port[2] - 0.4, TOP_EDGE)
+    DRAWN["EN"] = (port[0] + 0.15, port[2] - 0.4)
+
+    # RFIN: the input strap up to the top edge
+    for layer in (MET3, MET4):
+        top.rect(layer, -10.0, RFIN_STRAP_TOP - 2.0, 10.0, TOP_EDGE)
+
+
+def pins(top):
+    """Ports on metal at the edge, each labelled at its centre."""
+    # DRAIN at the bottom edge's centre
+    top.rect(MET5, -12.0, BOTTOM[0], 12.0, BOTTOM[0] + PIN_DEPTH)
+    top.label(MET5, "DRAIN", 0.0, BOTTOM[0] + PIN_DEPTH / 2)
+    for sign in (1, -1):
+        a, b = sorted((sign * VSS_COLUMN[0], sign * VSS_COLUMN[1]))
+        top.rect(MET4, a, BOTTOM[0], b, BOTTOM[0] + PIN_DEPTH)
+        top.label(MET4, "VSS", (a + b) / 2, BOTTOM[0] + PIN_DEPTH / 2)
+
+    # RFIN, IREF, VDD and EN at the top edge
+    edge = (TOP_EDGE - PIN_DEPTH, TOP_EDGE)
+    for name, layer, (a, b) in (("RFIN", MET4, (-10.0, 10.0)), ("IREF", MET3, IREF_X),
+                                ("VDD", MET5, VDD_X), ("EN", MET3, DRAWN["EN"])):
+        top.rect(layer, a, edge[0], b, edge[1])
+        top.label(layer, name, (a + b) / 2, sum(edge) / 2)
+
+
+def main():
+    library = gdstk.Library("pipadrive", unit=1e-6, precision=1e-9)
+    cells = {}
+    for name in LEAVES:
+        leaf = gdstk.read_gds(f"build/gds/{name}.gds")
+        for cell in leaf.cells:
+            if cell.name in cells:
+                continue
+            cells[cell.name] = cell
+            library.add(cell)
+    top = Sheet("pipadrive")
+
+    mirror = dict(rotation=math.pi, x_reflection=True)
+    top.cell.add(gdstk.Reference(cells["pa_core"]))
+    top.cell.add(gdstk.Reference(cells["pa_input"], (INPUT_X, LEAF_BOTTOM + STRAP_DROP)))
+    top.cell.add(gdstk.Reference(cells["pa_feedback"],
+                                 (FEEDBACK_X, LEAF_BOTTOM + STRAP_DROP)))
+    top.cell.add(gdstk.Reference(cells["pa_bias"], (BIAS_X, LEAF_BOTTOM), **mirror))
+    top.cell.add(gdstk.Reference(cells["pa_enable"], (ENABLE_X, ENABLE_Y),
+                                 rotation=math.pi))
+
+    core_side(top)
+    bias_side(top)
+    pins(top)
+
+    library.add(top.cell)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(OUTPUT)
+    (x0, y0), (x1, y1) = top.cell.bounding_box()
+    print(f"pipadrive: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {OUTPUT}")
+
+
+if __name__ == "__main__":
+    main()

@@ -10,10 +10,11 @@ LABEL   ?=
 JOBS    ?= 3
 OTHERS  := ss_hot,ss_cold,ff_cold,ff_hot
 IREFS   := 25e-6,35e-6,50e-6
-LAYOUTS := $(filter-out layout/devices.py layout/picture.py,$(wildcard layout/*.py))
+LAYOUTS := $(filter-out layout/devices.py layout/picture.py layout/lef.py,$(wildcard layout/*.py))
+TOP     := $(filter layout/pipadrive.py,$(LAYOUTS))
 BLOCKS  := $(filter-out signoff/pipadrive.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout picture plots signoff pending benches sizing crossings rc vswr off_state sweep two_tone iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
+.PHONY: all deps test blackbox layout lef picture plots signoff pending benches sizing crossings rc vswr off_state sweep two_tone iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
 
 all: test signoff
 
@@ -22,14 +23,22 @@ deps:
 	$(PYTHON) -m pip install -q --no-cache-dir --root-user-action=ignore -r requirements.txt
 
 # measurement code
-test: deps
+test: deps blackbox
 	$(PYTHON) -m pytest -q tests
+
+# the macro's blackbox as the SoC netlist reads it, failing on any warning
+blackbox:
+	yosys -q -e '.*' -p 'read_verilog -sv netlist/pipadrive.v; hierarchy -check -top pipadrive; check -assert'
 
 # GDS of every drawn leaf, built before any sign-off run
 # Each script prints its wiring counts and current density, and fails on
 # an overload.
 layout: deps
 	@set -e; for script in $(LAYOUTS); do $(PYTHON) $$script; done
+
+# LEF abstract of the macro, once its top cell is drawn
+lef: layout
+	$(if $(TOP),$(PYTHON) layout/lef.py build/gds/pipadrive.gds pipadrive,@echo "lef: no top cell is drawn, so no abstract is written")
 
 # pictures of the drawn leaves for the documents
 picture: layout

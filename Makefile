@@ -11,7 +11,7 @@ JOBS    ?= 3
 OTHERS  := ss_hot,ss_cold,ff_cold,ff_hot
 IREFS   := 25e-6,35e-6,50e-6
 LAYOUTS := $(filter-out layout/devices.py layout/picture.py layout/lef.py,$(wildcard layout/*.py))
-TOP     := $(filter layout/pipadrive.py,$(LAYOUTS))
+LEAVES  := $(filter-out layout/pipadrive.py,$(LAYOUTS))
 BLOCKS  := $(filter-out signoff/pipadrive.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps test blackbox layout lef picture plots signoff pending benches sizing crossings rc vswr off_state sweep two_tone iq_mc_100 iq_mc_corners iq_groups modes $(BENCHES) clean
@@ -30,15 +30,17 @@ test: deps blackbox
 blackbox:
 	yosys -q -e '.*' -p 'read_verilog -sv netlist/pipadrive.v; hierarchy -check -top pipadrive; check -assert'
 
-# GDS of every drawn leaf, built before any sign-off run
+# GDS of every drawn leaf and of the macro, and the macro's LEF abstract,
+# built before any sign-off run
 # Each script prints its wiring counts and current density, and fails on
-# an overload.
+# an overload. The macro reads the leaves' GDS, so it comes last.
 layout: deps
-	@set -e; for script in $(LAYOUTS); do $(PYTHON) $$script; done
+	@set -e; for script in $(LEAVES) layout/pipadrive.py; do $(PYTHON) $$script; done
+	$(PYTHON) layout/lef.py build/gds/pipadrive.gds pipadrive
 
-# LEF abstract of the macro, once its top cell is drawn
+# the committed LEF abstract renewed from the drawn macro
 lef: layout
-	$(if $(TOP),$(PYTHON) layout/lef.py build/gds/pipadrive.gds pipadrive,@echo "lef: no top cell is drawn, so no abstract is written")
+	cp build/lef/pipadrive.lef lef/pipadrive.lef
 
 # pictures of the drawn leaves for the documents
 picture: layout

@@ -138,6 +138,8 @@ def abstract(library, cell, ports):
                  and shape.contain(label.origin)]
         if not under:
             problems.append(f"label {where} has no metal under it in {cell} itself")
+        # the pin is the smallest shape under its label, not the strap it ends
+        under = sorted(under, key=lambda shape: shape.area())[:1]
         for shape in under:
             points = to_units(shape, scale)
             inset = edge_distance(box_of(points), frame)

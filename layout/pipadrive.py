@@ -8,8 +8,8 @@ import sys
 
 import gdstk
 
-from devices import (MET1, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4, SHEET,
-                     Density, Sheet, parallel)
+from devices import (CONTACT, MET1, MET2, MET3, MET4, MET5, SHEET, VIA1, VIA2, VIA3,
+                     VIA4, WIRES, Density, Sheet, parallel, print_counts)
 
 OUTPUT = pathlib.Path("build/gds/pipadrive.gds")
 LEAVES = ["pa_core", "pa_input", "pa_feedback", "pa_bias", "pa_enable"]
@@ -52,14 +52,20 @@ IREF_X          = (82.6, 84.6)       # met3 between the input leaf and the loop
 VDD_X           = (95.0, 101.0)      # met5 down to the loop's load rail
 TOP_EDGE        = 178.0
 PIN_DEPTH       = 2.0
+DRAIN_PIN_W     = 24.0
 
 # ---------------------------------------------------------------- rated currents
 # DC supply current into the drain, the largest seen at any drive into any
 # load (6 dBm into 6:1 at ff_cold, beyond the rating), split equally by the
 # two ends of the core. The rms of a drain that swings between cut-off and
-# twice its mean is at most sqrt(2) times the mean.
+# twice its mean is at most sqrt(2) times the mean. The leaves' own bias
+# currents at ff_cold, rounded up, return through the VSS riser.
 BEYOND_MA       = 96.4
 RMS_FACTOR      = math.sqrt(2)
+RDRAIN_MA       = 0.61
+LOOP_VSS_MA     = 1.0
+ENABLE_MA       = 1.2
+RD_OHM          = 973.3          # one string unit at tt
 
 DRAWN = {}
 
@@ -127,13 +133,15 @@ def core_side(top):
     # RDRAIN: replica riser and the loop's riser joined on met2
     rx0, _, rx1, _ = box(bias(205.735, 0), bias(206.335, 0))
     top.rect(MET3, REPLICA_RDRAIN[0], CORE_TOP - 1.0, REPLICA_RDRAIN[1], RDRAIN_RUN[1])
-    top.rect(MET2, REPLICA_RDRAIN[0] - 0.3, RDRAIN_RUN[0], rx1 + 0.7, RDRAIN_RUN[1])
-    DRAWN["RDRAIN via2, replica"] = stack(
+    for layer in (MET1, MET2):
+        top.rect(layer, REPLICA_RDRAIN[0] - 0.3, RDRAIN_RUN[0], rx1 + 0.7, RDRAIN_RUN[1])
+    DRAWN["RDRAIN replica"] = stack(
         top, REPLICA_RDRAIN[0], RDRAIN_RUN[0], REPLICA_RDRAIN[1], RDRAIN_RUN[1],
-        MET2, MET3)[VIA2]
+        MET1, MET3)
     top.rect(MET3, rx0, RDRAIN_RUN[0], rx1, LEAF_BOTTOM + 1.0)
-    DRAWN["RDRAIN via2, loop"] = stack(
-        top, rx0 - 0.7, RDRAIN_RUN[0], rx1 + 0.7, RDRAIN_RUN[1], MET2, MET3)[VIA2]
+    DRAWN["RDRAIN loop"] = stack(
+        top, rx0 - 0.7, RDRAIN_RUN[0], rx1 + 0.7, RDRAIN_RUN[1], MET1, MET3)
+    DRAWN["RDRAIN run"] = rx1 + 0.7 - REPLICA_RDRAIN[0]
 
     # VBIAS: replica gate out along met1 to the loop's met4 track
     top.rect(MET1, REPLICA_VBIAS[0], CORE_TOP - 1.0, REPLICA_VBIAS[1], VBIAS_RUN[1])
@@ -169,8 +177,8 @@ def core_side(top):
 
     # VSS up to the loop's bar along its lower edge
     top.rect(MET2, VSS_RISER[0], VSS_STRAP[0] + 10.0, VSS_RISER[1], LEAF_BOTTOM + 1.2)
-    stack(top, VSS_RISER[0], VSS_STRAP[0] + 10.0, VSS_RISER[1], VSS_STRAP[1] - 1.0,
-          MET2, MET3)
+    DRAWN["VSS riser via2"] = stack(top, VSS_RISER[0], VSS_STRAP[0] + 10.0, VSS_RISER[1],
+                                    VSS_STRAP[1] - 1.0, MET2, MET3)[VIA2]
 
     # feedback's drain to the left riser on met5
     drain_y = (LEAF_BOTTOM + STRAP_DROP + 74.16, LEAF_BOTTOM + STRAP_DROP + 80.26)
@@ -190,12 +198,13 @@ def bias_side(top):
 
     # VRD: the switch's riser across on met4, then on met5 to RD's head
     riser = box(enable(43.005, 11.0), enable(45.005, 14.0))
-    stack(top, *riser, MET2, MET4)
+    DRAWN["VRD switch"] = stack(top, *riser, MET2, MET4)
     a, b, c, d = box(bias(200.0, 19.6), bias(204.77, 22.4))
     top.rect(MET4, a + 0.3, riser[1], riser[2], riser[3])
-    stack(top, a + 0.3, riser[1], a + 4.3, riser[3], MET4, MET5)
-    stack(top, a, b, c, d, MET3, MET5)
+    DRAWN["VRD turn"] = stack(top, a + 0.3, riser[1], a + 4.3, riser[3], MET4, MET5)
+    DRAWN["VRD head"] = stack(top, a, b, c, d, MET3, MET5)
     top.rect(MET5, a + 0.3, b, a + 4.3, riser[3])
+    DRAWN["VRD runs"] = ((riser[2] - a, riser[3] - riser[1]), (riser[3] - b, 4.0))
 
     # VAMP: down on met3 onto the loop's met4 track
     port = box(enable(63.37, 11.0), enable(64.45, 12.0))
@@ -278,10 +287,80 @@ def bias_side(top):
         top.rect(layer, -10.0, RFIN_STRAP_TOP - 2.0, 10.0, TOP_EDGE)
 
 
+# ---------------------------------------------------------------- hand counts
+# via arrays in series with RD, each carrying RD's current
+RD_VIAS = [("RDRAIN replica", VIA2), ("RDRAIN loop", VIA2), ("VRD switch", VIA2),
+           ("VRD switch", VIA3), ("VRD turn", VIA4), ("VRD head", VIA4), ("VRD head", VIA3)]
+
+
+def drain_count(values):
+    """One half of the drain path from the bus's end to the DRAIN pin, in ohm."""
+    sheet, contact = SHEET[values], CONTACT[values]
+    width = RISER[1] - RISER[0]
+    height = BOTTOM[1] - BOTTOM[0]
+    return {"via3": contact["via3"] / DRAWN["drain via3, an end"],
+            "via4": contact["via4"] / DRAWN["drain via4, an end"],
+            "riser": sheet["met5"] * (DRAIN_PAD[0] - BOTTOM[1]) / width,
+            "bottom strap": sheet["met5"] * RISER[1] / height}
+
+
+def rd_count(values):
+    """Wiring in series with RD, from the RD switch to the replica's drain."""
+    sheet, contact = SHEET[values], CONTACT[values]
+    vias = sum(contact[WIRES[via]] / DRAWN[part][via] for part, via in RD_VIAS)
+    run = DRAWN["RDRAIN run"] / (RDRAIN_RUN[1] - RDRAIN_RUN[0])
+    (across, wide), (down, narrow) = DRAWN["VRD runs"]
+    return {"RDRAIN run": parallel(sheet["met1"], sheet["met2"]) * run,
+            "VRD runs": sheet["met4"] * across / wide + sheet["met5"] * down / narrow,
+            "vias": vias}
+
+
+def report():
+    print_counts("drain path, one half", drain_count)
+    print_counts("wiring in series with RD", rd_count)
+    for values in ("nominal", "high"):
+        ohm = sum(rd_count(values).values())
+        print(f"RD wiring ({values}): {ohm:.2f} ohm, {100 * ohm / RD_OHM:.2f}% of RD, "
+              f"which moves Iq by as much")
+
+
+def density(total_ma, condition):
+    """Drain and VSS paths of the top cell at a DC supply current."""
+    half = total_ma / 2
+    check = Density("pipadrive", condition)
+    pad = DRAIN_PAD[1] - DRAIN_PAD[0]
+    check.wire("drain pad, an end", (MET3, MET4), pad, half, half * RMS_FACTOR)
+    check.vias("drain via3, an end", VIA3, DRAWN["drain via3, an end"], half)
+    check.vias("drain via4, an end", VIA4, DRAWN["drain via4, an end"], half)
+    check.wire("drain riser", (MET5,), RISER[1] - RISER[0], half, half * RMS_FACTOR)
+    check.wire("drain strap, a half", (MET5,), BOTTOM[1] - BOTTOM[0], half,
+               half * RMS_FACTOR)
+    check.wire("DRAIN pin", (MET5,), DRAIN_PIN_W, total_ma, total_ma * RMS_FACTOR)
+    check.wire("VSS exit, a side", (MET3, MET4), VSS_STRAP[1] - VSS_STRAP[0], half, half)
+    column = VSS_COLUMN[1] - VSS_COLUMN[0]
+    check.wire("VSS column, a side", (MET3, MET4), column, half, half)
+    check.vias("VSS via3, a side", VIA3, DRAWN["VSS via3, a side"], half / 2)
+    check.wire("VSS pin, a side", (MET4,), column, half, half)
+    return check.report()
+
+
+def bias_density():
+    """Bias wiring between the leaves at their ff_cold currents."""
+    check = Density("pipadrive", "bias currents at ff_cold")
+    check.wire("RDRAIN run", (MET1, MET2), RDRAIN_RUN[1] - RDRAIN_RUN[0], RDRAIN_MA,
+               RDRAIN_MA)
+    for part, via in RD_VIAS:
+        check.vias(f"{part} {WIRES[via]}", via, DRAWN[part][via], RDRAIN_MA)
+    check.wire("VSS riser", (MET2,), VSS_RISER[1] - VSS_RISER[0], LOOP_VSS_MA + ENABLE_MA,
+               LOOP_VSS_MA + ENABLE_MA)
+    check.vias("VSS riser via2", VIA2, DRAWN["VSS riser via2"], LOOP_VSS_MA + ENABLE_MA)
+    return check.report()
+
+
 def pins(top):
     """Ports on metal at the edge, each labelled at its centre."""
     # DRAIN at the bottom edge's centre
-    top.rect(MET5, -12.0, BOTTOM[0], 12.0, BOTTOM[0] + PIN_DEPTH)
+    top.rect(MET5, -DRAIN_PIN_W / 2, BOTTOM[0], DRAIN_PIN_W / 2, BOTTOM[0] + PIN_DEPTH)
     top.label(MET5, "DRAIN", 0.0, BOTTOM[0] + PIN_DEPTH / 2)
     for sign in (1, -1):
         a, b = sorted((sign * VSS_COLUMN[0], sign * VSS_COLUMN[1]))
@@ -326,6 +405,11 @@ def main():
     library.write_gds(OUTPUT)
     (x0, y0), (x1, y1) = top.cell.bounding_box()
     print(f"pipadrive: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {OUTPUT}")
+    report()
+    over = density(BEYOND_MA, f"{BEYOND_MA:.1f} mA DC at 6 dBm into 6:1, beyond the rating")
+    over += bias_density()
+    if over:
+        sys.exit(f"pipadrive: {over} entries over half the tech LEF current density")
 
 
 if __name__ == "__main__":

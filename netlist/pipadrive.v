@@ -6,8 +6,8 @@
 module pipadrive (
     inout  VDD,
     inout  VSS,
-    inout  RFIN,
-    inout  DRAIN,
+    input  RFIN,
+    output DRAIN,
     input  IREF,
     input  EN
 );

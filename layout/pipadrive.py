@@ -15,12 +15,13 @@ OUTPUT = pathlib.Path("build/gds/pipadrive.gds")
 LEAVES = ["pa_core", "pa_input", "pa_feedback", "pa_bias", "pa_enable"]
 
 # ---------------------------------------------------------------- floorplan
-# The core sits at the origin as drawn. The input leaf stands over the gate
-# bus's centre, the feedback leaf over its left half and the bias loop,
-# mirrored, over its right half, with the enable block above the loop. VBIAS
-# and RDRAIN run in a channel between the core and the leaves above it. The
-# drain leaves both ends of the core and meets at the centre of the bottom
-# edge, so the two halves of the drain bus carry equal current.
+# The core sits at the origin as drawn. The feedback leaf stands on the gate
+# bus's centre, and the input leaf above it feeds the bus through two runners
+# either side of it, so both are fed symmetrically about the centre. The bias
+# loop, mirrored, stands over the bus's right half with the enable block
+# above it. VBIAS and RDRAIN run in a channel between the core and the leaves
+# above it. The drain leaves both ends of the core and meets at the centre of
+# the bottom edge, so the two halves of the drain bus carry equal current.
 GATE_BUS        = (24.66, 33.0)      # core's met2 to met4 gate bus
 CORE_TOP        = 35.0
 CORE_END        = 266.25             # core's metal ends
@@ -30,27 +31,27 @@ REPLICA_VBIAS   = (-2.0, -1.0)       # met1 riser out of the core
 REPLICA_RDRAIN  = (-0.105, 0.895)    # met3 riser out of the core
 
 LEAF_BOTTOM     = 47.0               # lower edge of the leaves above the channel
-INPUT_X         = 0.0
-FEEDBACK_X      = -170.0
+INPUT_BOTTOM    = 138.0              # lower edge of the input leaf
 BIAS_X          = 342.0              # mirror line of pa_bias: x = BIAS_X - x'
 ENABLE_X        = 219.5              # pa_enable turned half round about here
 ENABLE_Y        = 157.0
 STRAP_DROP      = 6.6                # input and feedback GATE strap below their origin
+FEEDBACK_DRAIN_END = 25.0            # inside the feedback's met5 DRAIN strap
 
 VBIAS_RUN       = (36.5, 38.5)       # met1 along the channel
 RDRAIN_RUN      = (42.5, 45.5)       # met2 along the channel
-FEED_HALF       = (2.5, 14.0)        # input feed beside the RDRAIN riser
-FEEDBACK_FEED   = (-180.0, -160.0)
+FEED_HALF       = (2.5, 8.5)         # feedback's feed beside the RDRAIN riser
+RUNNER          = (59.0, 65.0)       # input's met3 and met4 runners down to the bus
 
 DRAIN_PAD       = (1.0, 19.0)        # met3 and met4 beyond each end of the bus
 RISER           = (270.0, 284.0)     # met5 down each side
 BOTTOM          = (-52.0, -38.0)     # met5 drain strap along the bottom edge
 VSS_COLUMN      = (288.0, 310.0)     # met3 and met4 down to the corner pins
 VSS_RISER       = (276.0, 280.0)     # met2 up to the bias loop's VSS bar
-RFIN_STRAP_TOP  = LEAF_BOTTOM + STRAP_DROP + 90.2
+RFIN_STRAP_TOP  = INPUT_BOTTOM + STRAP_DROP + 90.2
 IREF_X          = (82.6, 84.6)       # met3 between the input leaf and the loop
 VDD_X           = (95.0, 101.0)      # met5 down to the loop's load rail
-TOP_EDGE        = 178.0
+TOP_EDGE        = 237.0
 PIN_DEPTH       = 2.0
 DRAIN_PIN_W     = 24.0
 
@@ -66,6 +67,7 @@ RDRAIN_MA       = 0.61
 LOOP_VSS_MA     = 1.0
 ENABLE_MA       = 1.2
 RD_OHM          = 973.3          # one string unit at tt
+INPUT_RMS_MA    = 17.0           # into RFIN at the rated drive, ff_cold
 
 DRAWN = {}
 
@@ -115,16 +117,14 @@ def stack(sheet, x0, y0, x1, y1, low, high, pads=None):
 
 def core_side(top):
     """Gate feeds, the channel and the drain and VSS exits."""
-    # input feed at the gate bus's centre, either side of the RDRAIN riser
+    # feedback feed at the gate bus's centre, either side of the RDRAIN riser,
+    # and the input's runners either side of the feedback leaf
     for sign in (1, -1):
         a, b = sorted((sign * FEED_HALF[0], sign * FEED_HALF[1]))
+        c, d = sorted((sign * RUNNER[0], sign * RUNNER[1]))
         for layer in (MET3, MET4):
             top.rect(layer, a, GATE_BUS[1] - 3.0, b, LEAF_BOTTOM + 1.0)
-
-    # feedback feed at its own centre
-    for layer in (MET3, MET4):
-        top.rect(layer, FEEDBACK_FEED[0], GATE_BUS[1] - 3.0, FEEDBACK_FEED[1],
-                 LEAF_BOTTOM + 1.0)
+            top.rect(layer, c, GATE_BUS[1] - 3.0, d, INPUT_BOTTOM + 1.0)
 
     # pa_bias GATE stub down into the bus
     gx0, _, gx1, _ = box(bias(125.3, 0), bias(126.3, 0))
@@ -180,9 +180,9 @@ def core_side(top):
     DRAWN["VSS riser via2"] = stack(top, VSS_RISER[0], VSS_STRAP[0] + 10.0, VSS_RISER[1],
                                     VSS_STRAP[1] - 1.0, MET2, MET3)[VIA2]
 
-    # feedback's drain to the left riser on met5
+    # feedback's drain to the left riser on met5, over the left runner
     drain_y = (LEAF_BOTTOM + STRAP_DROP + 74.16, LEAF_BOTTOM + STRAP_DROP + 80.26)
-    top.rect(MET5, -RISER[1], drain_y[0], FEEDBACK_X, drain_y[1])
+    top.rect(MET5, -RISER[1], drain_y[0], -FEEDBACK_DRAIN_END, drain_y[1])
     top.rect(MET5, -RISER[1], DRAIN_PAD[0], -RISER[0], drain_y[1])
 
 
@@ -345,12 +345,15 @@ def density(total_ma, condition):
 
 
 def bias_density():
-    """Bias wiring between the leaves at their ff_cold currents."""
-    check = Density("pipadrive", "bias currents at ff_cold")
+    """Bias and input wiring between the leaves at their ff_cold currents."""
+    check = Density("pipadrive", "bias currents and the rated drive's input current "
+                                 "at ff_cold")
     check.wire("RDRAIN run", (MET1, MET2), RDRAIN_RUN[1] - RDRAIN_RUN[0], RDRAIN_MA,
                RDRAIN_MA)
     for part, via in RD_VIAS:
         check.vias(f"{part} {WIRES[via]}", via, DRAWN[part][via], RDRAIN_MA)
+    runner = INPUT_RMS_MA / 2
+    check.wire("input runner, a side", (MET3, MET4), RUNNER[1] - RUNNER[0], 0, runner)
     check.wire("VSS riser", (MET2,), VSS_RISER[1] - VSS_RISER[0], LOOP_VSS_MA + ENABLE_MA,
                LOOP_VSS_MA + ENABLE_MA)
     check.vias("VSS riser via2", VIA2, DRAWN["VSS riser via2"], LOOP_VSS_MA + ENABLE_MA)
@@ -389,9 +392,8 @@ def main():
 
     mirror = dict(rotation=math.pi, x_reflection=True)
     top.cell.add(gdstk.Reference(cells["pa_core"]))
-    top.cell.add(gdstk.Reference(cells["pa_input"], (INPUT_X, LEAF_BOTTOM + STRAP_DROP)))
-    top.cell.add(gdstk.Reference(cells["pa_feedback"],
-                                 (FEEDBACK_X, LEAF_BOTTOM + STRAP_DROP)))
+    top.cell.add(gdstk.Reference(cells["pa_input"], (0, INPUT_BOTTOM + STRAP_DROP)))
+    top.cell.add(gdstk.Reference(cells["pa_feedback"], (0, LEAF_BOTTOM + STRAP_DROP)))
     top.cell.add(gdstk.Reference(cells["pa_bias"], (BIAS_X, LEAF_BOTTOM), **mirror))
     top.cell.add(gdstk.Reference(cells["pa_enable"], (ENABLE_X, ENABLE_Y),
                                  rotation=math.pi))

@@ -50,7 +50,7 @@ VSS_COLUMN      = (288.0, 310.0)     # met3 and met4 down to the corner pins
 VSS_RISER       = (276.0, 280.0)     # met2 up to the bias loop's VSS bar
 RFIN_STRAP_TOP  = INPUT_BOTTOM + STRAP_DROP + 90.2
 IREF_X          = (82.6, 84.6)       # met3 between the input leaf and the loop
-VDD_X           = (95.0, 101.0)      # met5 down to the loop's load rail
+VDD_X           = (121.0, 127.0)     # met5 down to the loop's load rail
 TOP_EDGE        = 237.0
 PIN_DEPTH       = 2.0
 DRAIN_PIN_W     = 24.0
@@ -259,7 +259,7 @@ def bias_side(top):
     stack(top, 150.0, rail[1], 152.5, rail[3], MET1, MET4)
     top.rect(MET4, VDD_X[0], rail[1] - 0.45, 152.5, rail[3] + 0.4)
     stack(top, VDD_X[0], rail[1] - 0.45, VDD_X[1], rail[3] + 0.4, MET4, MET5)
-    load = box(bias(247.0, 74.89), bias(241.0, 76.07))
+    load = box(bias(BIAS_X - VDD_X[0], 74.89), bias(BIAS_X - VDD_X[1], 76.07))
     thick = (load[0], load[1] - 0.7, load[2], load[3] + 0.5)
     stack(top, *load, MET1, MET5,
           pads={MET2: (load[0], load[1] + 0.06, load[2], load[3] - 0.2),

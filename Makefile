@@ -42,9 +42,11 @@ layout: deps
 lef: layout
 	cp build/lef/pipadrive.lef lef/pipadrive.lef
 
-# pictures of the drawn leaves for the documents
+# pictures of the drawn macro and leaves, and the macro's floorplan, for
+# the documents
 picture: layout
 	klayout -zz -r layout/picture.py
+	$(PYTHON) doc/floorplan.py
 
 # datasheet plots from a whole sign-off run, e.g. LABEL="whole sign-off of 529cf8a"
 plots: deps

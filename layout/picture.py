@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------
-# picture.py  Layout pictures of the drawn leaves for the documents
+# picture.py  Layout pictures of the macro and its leaves
 # ------------------------------------------------------------------
 # Run with `klayout -zz -r layout/picture.py` after `make layout`. Writes
-# doc/pa_core_layout.png and doc/leaves_layout.png, the other four leaves
-# side by side at one scale.
+# doc/pipadrive_layout.png (the macro), doc/pa_core_layout.png and
+# doc/leaves_layout.png, the other four leaves side by side at one scale.
 import os
 
 import pya
@@ -61,6 +61,9 @@ def picture(gds, png):
     print(f"wrote {png}, {WIDTH} x {height}")
 
 
+if not os.path.exists("build/gds/pipadrive.gds"):
+    raise SystemExit("picture: the macro's GDS is missing; run make layout first")
+picture("build/gds/pipadrive.gds", "doc/pipadrive_layout.png")
 picture("build/gds/pa_core.gds", "doc/pa_core_layout.png")
 if all(os.path.exists(f"build/gds/{name}.gds") for name in LEAVES):
     picture(leaves_layout(), "doc/leaves_layout.png")

@@ -67,33 +67,48 @@ and the IREF pin to VSS, so the array is off.
 3. Ports
 --------
 
-The top cell is ``pipadrive`` in netlist/pipadrive.spice.
+The top cell is ``pipadrive`` in netlist/pipadrive.spice, drawn as a hard
+macro of 651.2 x 289.0 um (section 11.1). Its LEF abstract is
+lef/pipadrive.lef and its Verilog blackbox netlist/pipadrive.v. The table
+gives each pin's edge, metal, width and the centre of its shape in um from
+the macro's lower-left corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 74
+   :widths: 10 12 24 54
 
    * - Port
      - Type
+     - Pin
      - Description
    * - VDD
      - supply
+     - top, met5, 6 um, x 434.0
      - 3.0 to 3.6 V for the bias and enable blocks. The array is fed through the board choke from the same supply.
    * - VSS
      - ground
-     - substrate and source returns
+     - bottom, met4, 22 um, x 11.0 and 609.0
+     - substrate and source returns. Both pins must be connected.
    * - RFIN
      - RF input
+     - top, met4, 20 um, x 310.0
      - through Rin (6.93 ohm) and Cin (25 pF) to the gate bus, DC-free
    * - DRAIN
      - RF output
+     - bottom, met5, 24 um, x 310.0
      - open drain of the array
    * - IREF
      - analog input
+     - top, met3, 2 um, x 393.6
      - 50 uA temperature-flat sink from the SoC. The pin sits at 0.70 to 0.80 V while enabled and at VSS while disabled.
    * - EN
      - logic input
+     - top, met3, 1.6 um, x 529.8
      - high enables; 1.8 V logic (VIH 1.2 V), tolerant up to VDD
+
+.. figure:: pipadrive_floorplan.png
+
+   Floorplan and pin map of the macro, drawn from its GDS (`make picture`).
 
 4. Absolute ratings
 -------------------
@@ -468,8 +483,8 @@ ratio_error_pct), because the replica drain sits 0.6 V under the array
 drain.
 
 Every figure above is on the C-only extraction, which cannot see the
-resistance of poly, li, contacts and buses. `make rc` at revision ebb4124
-(doc/rc.md), whose circuits are those of bf1855f, ran the S-parameter
+resistance of poly, li, contacts and buses. `make rc` at revision 4bd2f4f
+(doc/rc.md), whose leaves are those of bf1855f, ran the S-parameter
 benches with every leaf extracted with resistance as well. The table gives
 both.
 
@@ -1201,13 +1216,81 @@ ff_cold lies beyond the rating and is printed only (118% on the bus).
    pa_input, pa_feedback, pa_bias and pa_enable as drawn, left to right at
    one scale (`make picture`).
 
+11.1 The macro
+~~~~~~~~~~~~~~
+
+layout/pipadrive.py places the five leaves and draws the wiring between
+them by hand, with no router. The core lies along the bottom edge with its
+gate bus on top. pa_feedback stands on the gate bus's centre and pa_input
+above it, and pa_input's GATE strap reaches the bus through two runners of
+met3 and met4, 6 um wide, one either side of pa_feedback, so the input and
+the feedback pair both meet the bus symmetrically about its centre.
+pa_bias, mirrored, stands over the bus's right half with its GATE stub
+dropping into the bus, and pa_enable stands above it, turned half round.
+VBIAS (met1) and RDRAIN (met1 and met2) run from the replica's pins at the
+centre of the core's top edge to the loop in a channel between the core
+and the leaves above it. The wires between pa_enable and pa_bias come down
+on met5 onto pads stacked on the loop's own metal. The drain leaves both
+ends of the core's drain bus through a pad of met3 and met4, runs down
+each side on met5, 14 um wide, and meets at the DRAIN pin at the centre of
+the bottom edge, so each half of the bus carries half the current. The
+core's VSS strap leaves both ends on met3 and met4 under the drain's met5
+and runs down to the VSS pins at the lower corners. pa_feedback's DRAIN
+joins the left side of the drain on met5, crossing the left input runner.
+The resistor bodies' taps in pa_input and pa_feedback reach VSS through the
+substrate alone.
+
+The script prints its own counts. Each half of the drain path from the
+core's end to the DRAIN pin is 0.68 ohm (0.48 to 0.85 ohm at Magic's low
+and high values), mostly the met5 strap along the bottom edge. The wiring
+in series with RD, from the RD switch to the replica's drain, is 4.94 ohm
+(3.41 to 6.86 ohm), 0.51% of RD, which lowers Iq by as much. The drain and
+VSS paths are checked at 96.4 mA, the highest supply current seen at any
+drive into any load (6 dBm into 6:1 at ff_cold), where the DRAIN pin
+reaches 79% of half the tech LEF figure, the drain risers 68% and each VSS
+pin 64%. The bias wiring is checked at its ff_cold currents and each input
+runner at 17 mA rms, the rated drive's input current.
+
+The macro's own configuration (signoff/pipadrive_macro.toml) lists the top
+cell alone with its layout, so Magic extracts it flat with the wiring
+between the leaves. The table gives its results in the whole sign-off of
+revision REV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - DRC
+     - zero errors in Magic and KLayout
+   * - LVS
+     - the flat layout matches netlist/pipadrive.spice in netgen
+   * - LEF
+     - size, pins on their own nets' metal, every metal under a PIN or OBS
+   * - Committed LEF
+     - lef/pipadrive.lef equals the one built from the layout
+   * - macro_s21, S21 at 900 MHz (C-only)
+     - 13.24 dB at tt, 12.55 dB at ss_hot (worst), 13.87 dB at ss_cold, 13.74 dB at ff_cold, 12.56 dB at ff_hot, against at least 12 dB
+   * - Planted fault
+     - the replica's RDRAIN riser drawn 1 um short of the channel's run, caught by LVS
+
+The flat macro's S21 is 0.08 dB below the whole amplifier run from its
+leaves alone at ss_hot (12.63 dB), which is the cost of the wiring between
+the leaves, mostly the drain's met5 and the input runners.
+
+.. figure:: pipadrive_layout.png
+
+   The macro as drawn (`make picture`).
+
 12. Design notes: the gain on silicon
 -------------------------------------
 
 CI signs off the C-only extraction, which cannot see the resistance of
-poly, li, contacts and buses. `make rc` at revision ebb4124 (doc/rc.md)
+poly, li, contacts and buses. `make rc` at revision 4bd2f4f (doc/rc.md)
 ran sparam and die at the five corners with every leaf extracted both
-ways. The table gives the worst figures.
+ways, and sparam on the macro extracted flat both ways. The table gives
+the worst figures of the leaves' run.
 
 .. list-table::
    :header-rows: 1
@@ -1242,7 +1325,10 @@ two extractions is in pa_input, where Magic joins both Cin plates at one
 point and routes every Rin stripe's current along its head bar and li,
 reading 8.9 ohm from RFIN to the plates against 7.65 ohm of stripes (the
 script counts 0.37 ohm of wiring). The rest is the core's source path and
-gate wiring.
+gate wiring. The flat macro, with the wiring between the leaves, gives
+11.44 dB at ss_hot and 11.40 dB at ff_hot with resistance against 12.55
+and 12.56 dB C-only, 0.08 to 0.09 dB below the leaves' run on both
+extractions.
 
 Each lever of the gain budget was measured on the drawn circuit, in runs
 on copies of the project outside CI. The table gives its cost in S21 and

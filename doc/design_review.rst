@@ -207,8 +207,8 @@ The table lists each finding with its severity, the fix and the run that covers 
    * - W7
      - pa_bias, pa_feedback, pa_enable, Rin and Cin were undrawn, so every row was met on the schematic while the specification holds its rows on extracted transistors.
      - serious
-     - Every leaf is drawn by its own gdstk script (pa_input holds Rin and Cin), each with its own configuration, row and planted fault, and the whole amplifier runs every leaf from its C-only extraction.
-     - signoff/pa_input.toml, pa_feedback.toml, pa_bias.toml, pa_enable.toml (drc, lvs, pex, own row, faults); the whole sign-off
+     - Every leaf is drawn by its own gdstk script (pa_input holds Rin and Cin), each with its own configuration, row and planted fault, and the whole amplifier runs every leaf from its C-only extraction. The macro (layout/pipadrive.py) places and wires the leaves, and its own configuration extracts it flat, checks its LEF and holds S21 on it.
+     - signoff/pa_input.toml, pa_feedback.toml, pa_bias.toml, pa_enable.toml and pipadrive_macro.toml (drc, lvs, pex, lef, own row, faults); the whole sign-off
    * - W8
      - No layout figure showed current density; the drain exit carries 48 mA DC.
      - moderate
@@ -267,8 +267,8 @@ The table lists each finding with its severity, the fix and the run that covers 
    * - X10
      - Rf-Cf at one end of the gate bus and Cin towards RFIN added 0.42 ohm in series against 0.1 ohm.
      - moderate
-     - pa_input and pa_feedback are each drawn as two mirrored halves about their centre line, to meet the gate bus either side of its centre feed; the drain reaches pa_feedback on met5 alone.
-     - make layout; the macro's placement
+     - pa_input and pa_feedback are each drawn as two mirrored halves about their centre line. The macro stands pa_feedback on the gate bus's centre and pa_input above it, fed to the bus by two runners 62 um either side of the centre; the drain reaches pa_feedback on met5 alone, crossing the left runner.
+     - make layout; signoff/pipadrive_macro.toml (macro_s21); make rc (flat macro)
    * - X11
      - The plan still asked for res_generic_po heads under 5% of the body.
      - moderate

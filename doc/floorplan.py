@@ -86,13 +86,13 @@ def draw(top, png):
     for name, layer, ((a, b), (c, d)) in ports(top):
         axis.add_patch(Rectangle((a, b), c - a, d - b, color="#c00000", lw=0))
         above = d >= y1 - 1e-3
-        axis.annotate(f"{name} ({layer})", ((a + c) / 2, d if above else b),
+        axis.annotate(f"{name}\n{layer}", ((a + c) / 2, d if above else b),
                       xytext=(0, 8 if above else -8), textcoords="offset points",
                       ha="center", va="bottom" if above else "top", fontsize=8,
                       color="#c00000", fontweight="bold")
 
     axis.set_xlim(x0 - 15, x1 + 15)
-    axis.set_ylim(y0 - 25, y1 + 25)
+    axis.set_ylim(y0 - 35, y1 + 35)
     axis.set_aspect("equal")
     axis.set_xlabel("x (um)")
     axis.set_ylabel("y (um)")

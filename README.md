@@ -31,18 +31,34 @@ Linear 1 W Power Amplifier MMIC for the 900 MHz Band Using InGaP/GaAs HBT"
                                    pa_feedback: Rf ── Cf ───────────┘
 ```
 
+The macro is drawn as one hard block of 651.2 x 289.0 um. The core lies
+along the bottom with its gate bus on top. pa_feedback stands on the gate
+bus's centre, and pa_input stands above it and feeds the bus through two
+runners, one either side of pa_feedback, so both meet the bus
+symmetrically about its centre. pa_bias, mirrored, stands over the bus's
+right half with pa_enable above it, and VBIAS and RDRAIN run from the
+replica to the loop in a channel under the leaves. The drain leaves both
+ends of the core, runs down each side on met5 and meets at the DRAIN pin
+at the centre of the bottom edge. RFIN, IREF, VDD and EN are on the top
+edge and VSS at both lower corners.
+
+![pipadrive floorplan and pin map](doc/pipadrive_floorplan.png)
+
 ## 2. Ports
 
-The top cell is `pipadrive` in netlist/pipadrive.spice.
+The top cell is `pipadrive` in netlist/pipadrive.spice. Its LEF abstract is
+lef/pipadrive.lef and its Verilog blackbox netlist/pipadrive.v. Pin
+positions are the centres of the pin shapes, in um from the macro's
+lower-left corner.
 
-| Port  | Type      | Description                                                                                   |
-|-------|-----------|-----------------------------------------------------------------------------------------------|
-| VDD   | supply    | 3.0 to 3.6 V, bias and enable blocks; the array is fed through the board choke                |
-| VSS   | ground    | substrate and source returns                                                                  |
-| RFIN  | RF input  | through Rin and Cin to the gate bus, DC-free                                                  |
-| DRAIN | RF output | open drain of the array                                                                       |
-| IREF  | analog in | 50 uA temperature-flat sink from the SoC, which sets Iq at 960 x IREF; the pin sits at 0.70 to 0.80 V while enabled, at VSS while disabled |
-| EN    | logic in  | high enables, 1.8 V logic (VIH 1.2 V) up to VDD                                               |
+| Port  | Type      | Pin                            | Description                                                                                   |
+|-------|-----------|--------------------------------|-----------------------------------------------------------------------------------------------|
+| VDD   | supply    | top, met5, 6 um at x 434.0     | 3.0 to 3.6 V, bias and enable blocks; the array is fed through the board choke                |
+| VSS   | ground    | bottom, met4, 22 um at x 11.0 and 609.0 | substrate and source returns; connect both                                           |
+| RFIN  | RF input  | top, met4, 20 um at x 310.0    | through Rin and Cin to the gate bus, DC-free                                                  |
+| DRAIN | RF output | bottom, met5, 24 um at x 310.0 | open drain of the array                                                                       |
+| IREF  | analog in | top, met3, 2 um at x 393.6     | 50 uA temperature-flat sink from the SoC, which sets Iq at 960 x IREF; the pin sits at 0.70 to 0.80 V while enabled, at VSS while disabled |
+| EN    | logic in  | top, met3, 1.6 um at x 529.8   | high enables, 1.8 V logic (VIH 1.2 V) up to VDD                                               |
 
 Note that the IREF pin no longer sits 0.3 V below VDD. It hangs from a native
 common-gate device under the reference string, so the SoC's sink must work
@@ -87,8 +103,12 @@ of kind analog, which holds that leaf's layout to zero DRC errors in Magic
 and KLayout and an LVS match in netgen, simulates its C-only extraction
 loaded by the rest of the amplifier at schematic level, and brings one
 planted layout fault. The whole amplifier (signoff/pipadrive.toml) runs
-every leaf from its C-only extraction. The table gives each leaf's own row
-and fault.
+every leaf from its C-only extraction. The macro's own configuration
+(signoff/pipadrive_macro.toml) lists the top cell alone, so Magic extracts
+it flat with the wiring between the leaves, checks its LEF abstract
+against the layout, and checks that the committed lef/pipadrive.lef equals
+the one built from the layout. The table gives each configuration's own
+row and fault.
 
 | Configuration | Own row                                   | Planted fault, caught by           |
 |---------------|-------------------------------------------|------------------------------------|
@@ -97,6 +117,7 @@ and fault.
 | pa_feedback   | feedback_die_k, the die's own K above 1   | Cf drawn at half its area, LVS     |
 | pa_bias       | bias_pm, phase margin of at least 50 deg  | Cc drawn at a tenth of its width, LVS |
 | pa_enable     | enable_ioff, at most 10 uA with EN low    | RD switch drawn with 11 units, LVS |
+| pipadrive_macro | macro_s21, S21 of at least 12 dB with the macro extracted flat | replica's RDRAIN riser drawn 1 um short of the channel's run, LVS |
 
 CI extracts capacitance only, which cannot see poly, li, contact or bus
 resistance, so each script prints its own count of them at Magic's low,
@@ -115,11 +136,24 @@ table gives the core's counts, from `make layout` at the final revision.
 | Source            | body 1.72, heads 2.42, diffusion contacts 1.02, strips and vias 0.31      | 3.8, 5.5, 7.3 ohm  |
 | Gate bus          | met2, met3 and met4, 1.26 ohm end to end                                  | 0.21 ohm fed at the centre |
 
+The macro's script (layout/pipadrive.py) places the leaves and draws only
+the wiring between them, with no router. It prints the same counts and
+density for its own wiring. Each half of the drain path from the core's end
+to the DRAIN pin is 0.68 ohm (0.48 to 0.85), mostly the met5 strap along
+the bottom edge. The wiring in series with RD, from the RD switch in
+pa_enable to the replica's drain, is 4.94 ohm (3.41 to 6.86), 0.51% of RD,
+which lowers Iq by as much. Its drain and VSS paths are checked at
+96.4 mA, the highest supply current seen at any drive into any load, where
+the DRAIN pin reaches 79% of half the figure. The resistor bodies' taps in
+pa_input and pa_feedback reach VSS through the substrate alone.
+
+![pipadrive layout](doc/pipadrive_layout.png)
+
 ![pa_core layout](doc/pa_core_layout.png)
 
 ![pa_input, pa_feedback, pa_bias and pa_enable, left to right, at one scale](doc/leaves_layout.png)
 
-Both pictures are written by `make picture`.
+The three pictures and the floorplan are written by `make picture`.
 
 The link-budget model in model/ is the `model` bench, a command that
 simulates its own runs at each corner through the same extracted leaves. It
@@ -209,9 +243,10 @@ doc/datasheet.rst, section 11). CI took 969 s on 8 cores.
 ### 4.1 With resistance
 
 C-only extraction cannot see the resistance of poly, li, contacts and
-buses. `make rc` at revision ebb4124 (doc/rc.md), whose circuits are those
+buses. `make rc` at revision 4bd2f4f (doc/rc.md), whose leaves are those
 of bf1855f, ran sparam and die at the five corners with every leaf
-extracted both ways. The table gives the worst figures.
+extracted both ways, and then sparam on the macro extracted flat both
+ways. The table gives the worst figures of the leaves' run.
 
 | Figure              | C-only           | With resistance  |
 |---------------------|------------------|------------------|
@@ -224,7 +259,9 @@ extracted both ways. The table gives the worst figures.
 
 With resistance S21 misses 12 dB by up to 0.61 dB, and the item stands in
 signoff/pending with three recorded attempts (Design failures, section
-51). About 0.4 dB of the 1.15 dB between the two extractions is in
+51). The flat macro adds the wiring between the leaves and gives 11.44 dB
+at ss_hot and 11.40 dB at ff_hot with resistance (12.55 and 12.56 dB
+C-only), 0.08 to 0.09 dB below the leaves' run on both extractions. About 0.4 dB of the 1.15 dB between the two extractions is in
 pa_input, where Magic's network joins both Cin plates at one point and
 reads 8.9 ohm from RFIN to the plates against 7.65 ohm of stripes; the
 rest is the core's source path and gate wiring. The gain levers and their
@@ -269,8 +306,8 @@ curves, each on the extracted leaves (C-only) with the circuits of bf1855f:
 
 ## 5. Set-up and use
 
-The project needs ngspice, Magic, netgen, KLayout, Python 3 with pip, and
-`signoff`, the sign-off command of this design flow. `signoff` is a required
+The project needs ngspice, Magic, netgen, KLayout, Yosys, Python 3 with
+pip, and `signoff`, the sign-off command of this design flow. `signoff` is a required
 tool: only a run whose last line is SIGNOFF PASS is signed off. While items
 stand in signoff/pending the verdict is SIGNOFF OPEN. The Python packages
 (NumPy, pytest, gdstk and matplotlib) are installed from requirements.txt by
@@ -285,9 +322,11 @@ make benches
 make test
 ```
 
-`make signoff` builds the layout and runs the whole sign-off: first each
-leaf's own configuration (DRC, LVS and extraction of that leaf, its row and
-its layout fault), then signoff/pipadrive.toml (every bench at every corner
+`make test` also has Yosys read the blackbox (`make blackbox`), failing on
+any warning. `make signoff` builds the layout and the LEF and runs the
+whole sign-off: first each leaf's and the macro's own configuration (DRC,
+LVS and extraction, the LEF for the macro, its row and its layout fault),
+then signoff/pipadrive.toml (every bench at every corner
 on the extracted leaves, the mismatch samples and the circuit faults). `make pending` prints what is still open, and `make BENCH
 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which calls
 `make test`, then `make signoff`, then prints signoff/pending.
@@ -301,9 +340,10 @@ These targets run outside CI, and their results are recorded:
 | `iq_mc_corners` | the mismatch bench with 30 fixed seeds at the four other corners            |
 | `iq_groups`  | the mismatch bench with one device group mismatched at a time, into doc/iq_contributors.md |
 | `modes`      | idle, iq_mc, sparam and drive at IREF 25, 35 and 50 uA at tt, and sparam at the other corners |
-| `rc`         | sparam and die at the five corners with every leaf extracted for capacitance only and with resistance, into doc/rc.md |
+| `rc`         | sparam and die at the five corners with every leaf extracted for capacitance only and with resistance, then sparam with the macro extracted flat both ways, into doc/rc.md |
+| `lef`        | lef/pipadrive.lef renewed from the built layout, after a layout change          |
 | `sizing`     | the gm/ID tables at tt                                                         |
-| `picture`    | doc/pa_core_layout.png and doc/leaves_layout.png from the built GDS            |
+| `picture`    | doc/pipadrive_layout.png, doc/pa_core_layout.png, doc/leaves_layout.png and doc/pipadrive_floorplan.png from the built GDS |
 | `plots`      | the datasheet's plots from a whole sign-off run, `make plots RUN=build/signoff/pipadrive LABEL="..."` |
 | `shutdown_drive` | supply current and isolation with EN low and 8 dBm available, one corner (`CORNER=`) |
 | `off_state`  | shutdown_drive at eight levels from -10 to 8 dBm at the five corners, into doc/off_state.md |
@@ -318,12 +358,13 @@ The folders hold the following.
 
 | Folder     | Contents                                                              |
 |------------|-----------------------------------------------------------------------|
-| netlist/   | the five leaf blocks and the top level                                |
-| layout/    | one gdstk script for each leaf, their shared drawings and the pictures |
+| netlist/   | the five leaf blocks, the top level and its Verilog blackbox          |
+| layout/    | one gdstk script for each leaf and for the macro, their shared drawings, the LEF writer and the pictures |
+| lef/       | the macro's LEF abstract, generated by layout/lef.py                  |
 | benches/   | board networks, one ngspice deck per bench, and the scripts that run swept benches into doc/ |
 | pipadrive/ | raw-file reader and measurement code, run as each bench's post script |
 | model/     | the link-budget model, its command bench and its decks                |
 | sizing/    | gm/ID sweep deck and its script, and the board match script           |
 | tests/     | pytest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/   | sign-off configurations, the locked limits and the pending list       |
-| doc/       | datasheet and its plots script, design review table, design failures, the recorded runs, layout pictures |
+| doc/       | datasheet and its plots and floorplan scripts, design review table, design failures, the recorded runs, layout pictures |

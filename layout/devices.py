@@ -514,7 +514,32 @@ def print_counts(title, count):
 
 
 # ---------------------------------------------------------------- head stacks and taps
-VIA_BELOW = {MET2: VIA1, MET3: VIA2, MET4: VIA3, MET5: VIA4}
+VIA_BELOW = {MET1: MCON, MET2: VIA1, MET3: VIA2, MET4: VIA3, MET5: VIA4}
+STACK = [LI, MET1, MET2, MET3, MET4, MET5]
+STACK_MARGIN = {MCON: 0.07, VIA1: 0.09, VIA2: 0.09, VIA3: 0.1, VIA4: 0.32}
+
+
+def stack(sheet, x0, y0, x1, y1, low, high, pads=None):
+    """Pads on every metal from low to high with full cut arrays between.
+
+    pads may give some metals a larger box, and each cut array then fills
+    the overlap of the pads above and below it. li is left to the cell that
+    owns it.
+    """
+    pads = pads or {}
+    span = STACK[STACK.index(low):STACK.index(high) + 1]
+    for layer in span:
+        if layer != LI:
+            sheet.rect(layer, *pads.get(layer, (x0, y0, x1, y1)))
+    counts = {}
+    for lower, upper in zip(span, span[1:]):
+        a = pads.get(lower, (x0, y0, x1, y1))
+        b = pads.get(upper, (x0, y0, x1, y1))
+        via = VIA_BELOW[upper]
+        m = STACK_MARGIN[via]
+        counts[via] = sheet.cuts(via, max(a[0], b[0]) + m, max(a[1], b[1]) + m,
+                                 min(a[2], b[2]) - m, min(a[3], b[3]) - m)
+    return counts
 
 
 def draw_head_stack(sheet, box, layers):

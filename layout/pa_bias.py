@@ -8,10 +8,10 @@ import sys
 import gdstk
 
 from devices import (CONTACT, HVI, RPM, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM,
-                     NWELL, PSDM, SHEET, TAP, VALUES, VIA1, VIA2, VIA3, Density,
-                     Sheet, draw_fet, draw_high_po, draw_mim, fet_gate_count,
+                     NWELL, PSDM, SHEET, STACK_MARGIN, TAP, VALUES, VIA1, VIA2, VIA3,
+                     Density, Sheet, draw_fet, draw_high_po, draw_mim, fet_gate_count,
                      fet_width, gate_ends, high_po_head_count, mim_plate_count,
-                     print_counts)
+                     print_counts, stack)
 
 OUTPUT = pathlib.Path("build/gds/pa_bias.gds")
 
@@ -111,23 +111,7 @@ class Place:
 
 
 # ---------------------------------------------------------------- wiring
-METALS = [LI, MET1, MET2, MET3, MET4]
-VIAS = {MET1: MCON, MET2: VIA1, MET3: VIA2, MET4: VIA3}
-MARGIN = {MCON: 0.07, VIA1: 0.09, VIA2: 0.09, VIA3: 0.1}
-
-
-def stack(sheet, x0, y0, x1, y1, low, high):
-    """Pads on every metal from low to high with full via arrays between."""
-    first, last = METALS.index(low), METALS.index(high)
-    counts = {}
-    for layer in METALS[first:last + 1]:
-        if layer != LI:
-            sheet.rect(layer, x0, y0, x1, y1)
-    for layer in METALS[first + 1:last + 1]:
-        via = VIAS[layer]
-        m = MARGIN[via]
-        counts[via] = sheet.cuts(via, x0 + m, y0 + m, x1 - m, y1 - m)
-    return counts
+MARGIN = STACK_MARGIN
 
 
 def riser(sheet, x, y0, y1, width=0.6):

@@ -8,8 +8,8 @@ import sys
 
 import gdstk
 
-from devices import (CONTACT, MET1, MET2, MET3, MET4, MET5, SHEET, VIA1, VIA2, VIA3,
-                     VIA4, WIRES, Density, Sheet, parallel, print_counts)
+from devices import (CONTACT, MET1, MET2, MET3, MET4, MET5, SHEET, VIA2, VIA3, VIA4,
+                     WIRES, Density, Sheet, parallel, print_counts, stack)
 
 OUTPUT = pathlib.Path("build/gds/pipadrive.gds")
 LEAVES = ["pa_core", "pa_input", "pa_feedback", "pa_bias", "pa_enable"]
@@ -86,33 +86,6 @@ def enable(x, y):
 def box(corner_a, corner_b):
     (xa, ya), (xb, yb) = corner_a, corner_b
     return min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb)
-
-
-# ---------------------------------------------------------------- wiring
-METALS = [MET1, MET2, MET3, MET4, MET5]
-MARGIN = {VIA1: 0.085, VIA2: 0.085, VIA3: 0.09, VIA4: 0.32}
-BELOW = {MET2: VIA1, MET3: VIA2, MET4: VIA3, MET5: VIA4}
-
-
-def stack(sheet, x0, y0, x1, y1, low, high, pads=None):
-    """Pads from low to high metal with full cut arrays between them.
-
-    pads may give a larger box for some metals; the cuts stay in the
-    overlap of each pair.
-    """
-    pads = pads or {}
-    span = METALS[METALS.index(low):METALS.index(high) + 1]
-    counts = {}
-    for metal in span:
-        sheet.rect(metal, *pads.get(metal, (x0, y0, x1, y1)))
-    for lower, upper in zip(span, span[1:]):
-        via = BELOW[upper]
-        a = pads.get(lower, (x0, y0, x1, y1))
-        b = pads.get(upper, (x0, y0, x1, y1))
-        inner = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
-        m = MARGIN[via]
-        counts[via] = sheet.cuts(via, inner[0] + m, inner[1] + m, inner[2] - m, inner[3] - m)
-    return counts
 
 
 def core_side(top):

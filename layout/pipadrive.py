@@ -25,7 +25,6 @@ LEAVES = ["pa_core", "pa_input", "pa_feedback", "pa_bias", "pa_enable"]
 GATE_BUS        = (24.66, 33.0)      # core's met2 to met4 gate bus
 CORE_TOP        = 35.0
 CORE_END        = 266.25             # core's metal ends
-DRAIN_BUS       = (7.0, 13.0)
 VSS_STRAP       = (-35.77, -5.77)
 REPLICA_VBIAS   = (-2.0, -1.0)       # met1 riser out of the core
 REPLICA_RDRAIN  = (-0.105, 0.895)    # met3 riser out of the core

@@ -50,6 +50,7 @@ VSS_RISER       = (276.0, 280.0)     # met2 up to the bias loop's VSS bar
 RFIN_STRAP_TOP  = INPUT_BOTTOM + STRAP_DROP + 90.2
 IREF_X          = (82.6, 84.6)       # met3 between the input leaf and the loop
 VDD_X           = (121.0, 127.0)     # met5 down to the loop's load rail
+A_DROP          = (248.0, 252.0)     # met5 onto the loop's A track, past VAMP's end
 TOP_EDGE        = 237.0
 PIN_DEPTH       = 2.0
 DRAIN_PIN_W     = 24.0
@@ -160,13 +161,18 @@ def core_side(top):
 
 def bias_side(top):
     """pa_enable onto the loop's pads and tracks, and the top edge's feeds."""
+    below = enable(0, 14.5)[1]           # pa_enable's lower and upper edges
+    above = enable(0, -12.1)[1]
+    a_track = bias(0, 89.6)[1]           # the loop's met4 tracks along its top
+    vamp_track = bias(0, 90.5)[1]
+
     # VREF: the reference switch's strip down, then on met5 to the string's head
     top.rect(MET1, *box(enable(43.845, 14.0), enable(44.165, 16.0)))
     x0, _, x1, _ = box(enable(43.0, 0), enable(45.0, 0))
-    stack(top, x0, 139.4, x1, 141.6, MET1, MET5)
+    stack(top, x0, below - 3.1, x1, below - 0.9, MET1, MET5)
     a, b, c, d = box(bias(164.5, 19.6), bias(169.0, 22.4))
     stack(top, a, b, c, d, MET3, MET5)
-    top.rect(MET5, x0, b, x1, 141.6)
+    top.rect(MET5, x0, b, x1, below - 0.9)
 
     # VRD: the switch's riser across on met4, then on met5 to RD's head
     riser = box(enable(43.005, 11.0), enable(45.005, 14.0))
@@ -181,8 +187,8 @@ def bias_side(top):
     # VAMP: down on met3 onto the loop's met4 track
     port = box(enable(63.37, 11.0), enable(64.45, 12.0))
     stack(top, *port, MET2, MET3)
-    top.rect(MET3, port[0], 137.5, port[2], port[3])
-    stack(top, port[0] - 0.25, 137.5, port[2] + 0.25, 139.0, MET3, MET4)
+    top.rect(MET3, port[0], vamp_track, port[2], port[3])
+    stack(top, port[0] - 0.25, vamp_track, port[2] + 0.25, vamp_track + 1.5, MET3, MET4)
 
     # VFOL: straight down on met5 to the follower's drain bar
     port = box(enable(18.03, 11.0), enable(24.64, 12.0))
@@ -201,35 +207,36 @@ def bias_side(top):
     stack(top, *wide, MET3, MET4, pads={MET3: port})
     a_x = (wide[2] - 2.2, wide[2])
     stack(top, a_x[0], wide[1], a_x[1], wide[3], MET4, MET5)
-    top.rect(MET5, a_x[0], wide[1] - 0.3, 252.0, wide[3] + 0.3)
-    top.rect(MET5, 248.0, 138.6, 252.0, wide[3] + 0.3)
-    stack(top, 247.5, 136.6, 252.5, 140.5, MET4, MET5)
+    top.rect(MET5, a_x[0], wide[1] - 0.3, A_DROP[1], wide[3] + 0.3)
+    top.rect(MET5, A_DROP[0], a_track + 2.0, A_DROP[1], wide[3] + 0.3)
+    stack(top, A_DROP[0] - 0.5, a_track, A_DROP[1] + 0.5, a_track + 3.9, MET4, MET5)
 
     # VBIAS: up to met5 and along the top, down to the channel's drop
     port = box(enable(20.41, -11.6), enable(22.28, -10.6))
-    pad = (port[0] - 0.3, port[1], port[2], 171.5)
+    pad = (port[0] - 0.3, port[1], port[2], above + 2.4)
     stack(top, *port, MET2, MET5, pads={MET4: pad, MET5: pad})
     vx0, vx1 = DRAWN["VBIAS drop"]
-    top.rect(MET5, pad[0], 169.5, vx1, 171.5)
-    top.rect(MET5, vx0, VBIAS_RUN[0], vx1, 171.5)
+    top.rect(MET5, pad[0], above + 0.4, vx1, above + 2.4)
+    top.rect(MET5, vx0, VBIAS_RUN[0], vx1, above + 2.4)
     top.cuts(VIA4, vx0 + 0.32, VBIAS_RUN[0] + 2.0, vx1 - 0.32, LEAF_BOTTOM - 1.0)
 
     # IREF: the enable clamp and the loop's mirror, out at the top edge
     port = box(enable(23.58, -11.6), enable(25.45, -10.6))
-    top.rect(MET2, port[0], port[1], port[2], 175.6)
-    stack(top, port[0], 174.0, port[2], 175.6, MET2, MET3)
-    top.rect(MET3, IREF_X[0], 174.0, port[2], 175.6)
-    top.rect(MET3, IREF_X[0], 104.9, IREF_X[1], TOP_EDGE)
+    run = (above + 4.9, above + 6.5)
+    top.rect(MET2, port[0], port[1], port[2], run[1])
+    stack(top, port[0], run[0], port[2], run[1], MET2, MET3)
+    top.rect(MET3, IREF_X[0], run[0], port[2], run[1])
     stub = box(bias(252.275, 58.29), bias(255.96, 58.89))
+    top.rect(MET3, IREF_X[0], stub[1] - 0.39, IREF_X[1], TOP_EDGE)
     top.rect(MET2, IREF_X[0], stub[1], stub[2], stub[3])
     stack(top, IREF_X[0], stub[1], IREF_X[1], stub[3], MET2, MET3,
-          pads={MET3: (IREF_X[0], 104.9, IREF_X[1], 106.3)})
+          pads={MET3: (IREF_X[0], stub[1] - 0.39, IREF_X[1], stub[3] + 0.41)})
 
     # VDD: the enable rail's left end and the loop's load rail, out at the top edge
     rail = box(enable(65.95, -2.5), enable(65.95, -1.05))
-    top.rect(MET1, 150.0, rail[1], rail[0] + 0.1, rail[3])
-    stack(top, 150.0, rail[1], 152.5, rail[3], MET1, MET4)
-    top.rect(MET4, VDD_X[0], rail[1] - 0.45, 152.5, rail[3] + 0.4)
+    top.rect(MET1, rail[0] - 3.55, rail[1], rail[0] + 0.1, rail[3])
+    stack(top, rail[0] - 3.55, rail[1], rail[0] - 1.05, rail[3], MET1, MET4)
+    top.rect(MET4, VDD_X[0], rail[1] - 0.45, rail[0] - 1.05, rail[3] + 0.4)
     stack(top, VDD_X[0], rail[1] - 0.45, VDD_X[1], rail[3] + 0.4, MET4, MET5)
     load = box(bias(BIAS_X - VDD_X[0], 74.89), bias(BIAS_X - VDD_X[1], 76.07))
     thick = (load[0], load[1] - 0.7, load[2], load[3] + 0.5)

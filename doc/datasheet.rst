@@ -1231,7 +1231,8 @@ dropping into the bus, and pa_enable stands above it, turned half round.
 VBIAS (met1) and RDRAIN (met1 and met2) run from the replica's pins at the
 centre of the core's top edge to the loop in a channel between the core
 and the leaves above it. The wires between pa_enable and pa_bias come down
-on met5 onto pads stacked on the loop's own metal. The drain leaves both
+on met5 onto pads stacked on the loop's own metal, except VAMP and VSS,
+which run on met3. The drain leaves both
 ends of the core's drain bus through a pad of met3 and met4, runs down
 each side on met5, 14 um wide, and meets at the DRAIN pin at the centre of
 the bottom edge, so each half of the bus carries half the current. The
@@ -1278,7 +1279,7 @@ revision 6a0cd7a on a clean clone.
 
 The flat macro's S21 is 0.08 dB below the whole amplifier run from its
 leaves alone at ss_hot (12.63 dB), which is the cost of the wiring between
-the leaves, mostly the drain's met5 and the input runners.
+the leaves on the C-only extraction.
 
 .. figure:: pipadrive_layout.png
 

@@ -297,7 +297,7 @@ Unless another run is named, every figure in this section comes from the
 whole sign-off of revision bf1855f (`.ci/run` on a clean clone), with
 every leaf (pa_core, pa_input, pa_feedback, pa_bias and pa_enable)
 simulated from its C-only extraction (Magic). The final sign-off, on a
-clean clone of revision 6a0cd7a, gave the same worst figure for every row.
+clean clone of revision 19b0025, gave the same worst figure for every row.
 The table gives each row of the specification and of the project's own
 configuration at tt and at its worst corner. The drive level is 1 dBm available from 50 ohm, and the
 small-signal level -20 dBm. The rows at IREF 25 uA belong to the low-power
@@ -1256,7 +1256,7 @@ runner at 17 mA rms, the rated drive's input current.
 The macro's own configuration (signoff/pipadrive_macro.toml) lists the top
 cell alone with its layout, so Magic extracts it flat with the wiring
 between the leaves. The table gives its results in the whole sign-off of
-revision 6a0cd7a on a clean clone.
+revision 19b0025 on a clean clone.
 
 .. list-table::
    :header-rows: 1

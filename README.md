@@ -183,7 +183,7 @@ ran the mismatch rows on the same extracted netlists, where the
 specification names the schematic. Every row is met, and both stretch rows
 are met. Later revisions change the second circuit fault's patch, add the
 macro and change the documents. The final run, on a clean clone of
-revision 6a0cd7a, gave the same worst figure for every row (spec 27 of 27,
+revision 19b0025, gave the same worst figure for every row (spec 27 of 27,
 faults 2 of 2). doc/datasheet.rst gives the figures in full, with the
 model's link budget and the plots.
 
@@ -240,12 +240,12 @@ in both layout and schematic, which fails model_p1db at every corner
 Each leaf's own configuration ended in SIGNOFF PASS in the same run, with
 zero DRC errors in Magic and KLayout, an LVS match in netgen, its own row
 met at every corner and its layout fault caught (section 3 and
-doc/datasheet.rst, section 11). In the final run of 6a0cd7a the macro's
+doc/datasheet.rst, section 11). In the final run of 19b0025 the macro's
 configuration ended in SIGNOFF PASS too: zero DRC errors in Magic and
 KLayout, an LVS match of the flat layout, the LEF check and the committed
 LEF passed, its RDRAIN fault was caught, and its S21 was 13.24 dB at tt
 and 12.55 dB at ss_hot, the worst corner (doc/datasheet.rst, section
-11.1). That run took 998 s on 8 cores.
+11.1). That run took 967 s on 8 cores.
 
 ### 4.1 With resistance
 

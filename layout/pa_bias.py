@@ -111,16 +111,13 @@ class Place:
 
 
 # ---------------------------------------------------------------- wiring
-MARGIN = STACK_MARGIN
-
-
 def riser(sheet, x, y0, y1, width=0.6):
     sheet.rect(MET3, x - width / 2, y0, x + width / 2, y1)
 
 
 def land(sheet, x, y0, y1, width=0.6, via=VIA2):
     """Vias from a riser at x onto a bar below it, or a track above it."""
-    m = MARGIN[via]
+    m = STACK_MARGIN[via]
     return sheet.cuts(via, x - width / 2 + m, y0 + m, x + width / 2 - m, y1 - m)
 
 

@@ -13,6 +13,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+from lef import METALS, AbstractError, abstract, subckt_ports  # noqa: E402
+
 LEAVES = {
     "pa_core":     ("#d9e4f2", "pa_core: 16 cells, replica at the centre"),
     "pa_feedback": ("#f2e0c9", "pa_feedback: Rf-Cf halves"),
@@ -25,7 +28,6 @@ WIRING = {
     (71, 20): ("#8a8acb", "met4"),
     (70, 20): ("#7fb2a8", "met3"),
 }
-PORT_LAYERS = {68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
 
 
 def read(gds, cell_name):
@@ -33,7 +35,7 @@ def read(gds, cell_name):
     cells = {cell.name: cell for cell in library.cells}
     if cell_name not in cells:
         sys.exit(f"floorplan: {gds} holds no cell {cell_name}")
-    return cells[cell_name]
+    return library, cells[cell_name]
 
 
 def leaf_boxes(top):
@@ -49,23 +51,18 @@ def leaf_boxes(top):
     return boxes
 
 
-def ports(top):
-    """Smallest labelled shape under each of the top cell's own labels."""
-    found = []
-    for label in top.labels:
-        if label.layer not in PORT_LAYERS or label.texttype != 5:
-            continue
-        under = [shape for shape in top.polygons
-                 if (shape.layer, shape.datatype) == (label.layer, 20)
-                 and shape.contain(label.origin)]
-        if not under:
-            sys.exit(f"floorplan: label {label.text} has no metal under it")
-        shape = min(under, key=lambda each: each.area())
-        found.append((label.text, PORT_LAYERS[label.layer], shape.bounding_box()))
-    return found
+def ports(library, cell):
+    """Pin rectangles as the LEF abstract gives them."""
+    try:
+        _, pins, _, scale = abstract(library, cell,
+                                     subckt_ports(Path(f"netlist/{cell}.spice"), cell))
+    except AbstractError as error:
+        sys.exit(f"floorplan: {error}")
+    return [(port, METALS[layer], [value / scale for value in box])
+            for port, shapes in pins.items() for layer, boxes in shapes for box in boxes]
 
 
-def draw(top, png):
+def draw(library, top, png):
     (x0, y0), (x1, y1) = top.bounding_box()
     fig, axis = plt.subplots(figsize=(9.0, 9.0 * (y1 - y0) / (x1 - x0) + 0.9))
     axis.add_patch(Rectangle((x0, y0), x1 - x0, y1 - y0, fill=False, lw=1.2, color="k"))
@@ -83,7 +80,7 @@ def draw(top, png):
             axis.add_patch(Rectangle((a, b), c - a, d - b, color=colour, alpha=0.45, lw=0))
 
     # ports
-    for name, layer, ((a, b), (c, d)) in ports(top):
+    for name, layer, (a, b, c, d) in ports(library, top.name):
         axis.add_patch(Rectangle((a, b), c - a, d - b, color="#c00000", lw=0))
         above = d >= y1 - 1e-3
         axis.annotate(f"{name}\n{layer}", ((a + c) / 2, d if above else b),
@@ -114,7 +111,7 @@ def main():
     options = parser.parse_args()
     if not Path(options.gds).exists():
         sys.exit(f"floorplan: no {options.gds}; run make layout first")
-    draw(read(options.gds, options.cell), options.output)
+    draw(*read(options.gds, options.cell), options.output)
 
 
 if __name__ == "__main__":

@@ -88,7 +88,7 @@ the macro's lower-left corner.
    * - VSS
      - ground
      - bottom, met4, 22 um, x 11.0 and 609.0
-     - substrate and source returns. Both pins must be connected.
+     - substrate and source returns. Both pins must be connected to the board ground with negligible inductance, which the figures assume. Inductance in that return lowers S21.
    * - RFIN
      - RF input
      - top, met4, 20 um, x 310.0
@@ -207,8 +207,8 @@ amplifier whose load can reach
 3:1 must be held out of compression. This is a limit of use, recorded in
 Design failures, section 56. No spur lies within 62 dB of the carrier, and
 no run oscillated. pa_core's current-density check holds the drain and
-source paths at 74 mA, the highest supply current at a rated drive into
-either load, and prints the 96.4 mA drawn at 6 dBm into 6:1 at ff_cold,
+source paths at 74 mA, the highest steady supply current at a rated drive
+into either load, and prints the 96.4 mA drawn at 6 dBm into 6:1 at ff_cold,
 which is beyond the rating and exceeds half the tech LEF figure on the
 drain bus.
 
@@ -251,6 +251,10 @@ sign-off corners below span them.
      - 860 MHz
      - 960 MHz
      - gain and P1dB at 900 MHz
+
+The figures hold with both VSS pins returned to the board ground with
+negligible inductance. That return is common to the cells' sources, so
+inductance in it degenerates the whole array and lowers S21.
 
 The five corners of the sign-off pair the process with supply, temperature
 and the passives' spread.
@@ -482,6 +486,10 @@ peaks at 6.34 V at 8 dBm available at tt (6.93 V at ff_cold). The replica
 ratio departs from its nominal 80 by 6.12% at tt (idle bench,
 ratio_error_pct), because the replica drain sits 0.6 V under the array
 drain.
+
+Each rising edge of EN draws a brief supply current peak above the idle
+current while VBIAS overshoots, and the supply and its bypass must deliver
+it.
 
 Every figure above is on the C-only extraction, which cannot see the
 resistance of poly, li, contacts and buses. `make rc` at revision 4bd2f4f
@@ -1105,6 +1113,10 @@ PAE against S21: 7 nH gives 23.9% at the 1 dB point, 8 nH 26.7% and 10 nH
 revision 5195a6c (Design failures, section 43). The choke's supply end must be bypassed to VSS, since the die
 relies on the choke below 100 MHz (section 6.2).
 
+Both VSS pins return to the board ground with negligible inductance, as
+every bench assumes. Inductance in that return, such as a bond wire, a
+bump or a run of on-chip ground, lowers S21 (section 5).
+
 10. Conditions of the figures
 -----------------------------
 
@@ -1203,8 +1215,8 @@ Each script also prints the current density of its wide nets and via
 arrays against half the kit's tech LEF figure, and fails over it. The
 core's drain leaves at both ends of its bus, which carries 2.67 mA/um a
 half at the 64 mA that the rated drive draws at ff_cold (78% of half the
-figure). The check also holds at 74 mA, the highest supply current at a
-rated drive into 3:1 or 6:1 (section 4.1), where the bus reaches 91% and
+figure). The check also holds at 74 mA, the highest steady supply current at
+a rated drive into 3:1 or 6:1 (section 4.1), where the bus reaches 91% and
 the source strips' via1 82%. The 96.4 mA drawn at 6 dBm into 6:1 at
 ff_cold lies beyond the rating and is printed only (118% on the bus).
 
@@ -1247,8 +1259,8 @@ core's end to the DRAIN pin is 0.68 ohm (0.48 to 0.85 ohm at Magic's low
 and high values), mostly the met5 strap along the bottom edge. The wiring
 in series with RD, from the RD switch to the replica's drain, is 4.94 ohm
 (3.41 to 6.86 ohm), 0.51% of RD, which lowers Iq by as much. The drain and
-VSS paths are checked at 96.4 mA, the highest supply current seen at any
-drive into any load (6 dBm into 6:1 at ff_cold), where the DRAIN pin
+VSS paths are checked at 96.4 mA, the highest steady supply current seen
+at any drive into any load (6 dBm into 6:1 at ff_cold), where the DRAIN pin
 reaches 79% of half the tech LEF figure, the drain risers 68% and each VSS
 pin 64%. The bias wiring is checked at its ff_cold currents and each input
 runner at 17 mA rms, the rated drive's input current.

@@ -13,7 +13,8 @@ was then reviewed by runs on copies of it and by a reader of the revised
 plan (V1 to V9), and the drawn core added D4. The drawn core and the model
 were reviewed in turn by runs on copies of them and by a reader of the
 revised plan (W1 to W12). The silicon-true core was reviewed by runs on
-copies of it and by a reader of the revised plan (X1 to X12).
+copies of it and by a reader of the revised plan (X1 to X12), and runs on
+the macro added X13.
 
 2. Findings
 -----------
@@ -274,3 +275,8 @@ The table lists each finding with its severity, the fix and the run that covers 
      - moderate
      - Replaced by the count: every head goes into its resistor's drawn total by the script's printed count.
      - make layout; signoff/pending rs_heads_5pct
+   * - X13
+     - Documents took the highest supply current from steady drive alone and set no VSS return condition.
+     - moderate
+     - Now steady, with an EN edge's brief supply peak and a VSS return of negligible inductance stated.
+     - Datasheet, sections 5, 6, 9

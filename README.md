@@ -54,7 +54,7 @@ lower-left corner.
 | Port  | Type      | Pin                            | Description                                                                                   |
 |-------|-----------|--------------------------------|-----------------------------------------------------------------------------------------------|
 | VDD   | supply    | top, met5, 6 um at x 434.0     | 3.0 to 3.6 V, bias and enable blocks; the array is fed through the board choke                |
-| VSS   | ground    | bottom, met4, 22 um at x 11.0 and 609.0 | substrate and source returns; connect both                                           |
+| VSS   | ground    | bottom, met4, 22 um at x 11.0 and 609.0 | substrate and source returns; connect both to the board ground with negligible inductance, as the figures assume; inductance in that return lowers S21 |
 | RFIN  | RF input  | top, met4, 20 um at x 310.0    | through Rin and Cin to the gate bus, DC-free                                                  |
 | DRAIN | RF output | bottom, met5, 24 um at x 310.0 | open drain of the array                                                                       |
 | IREF  | analog in | top, met3, 2 um at x 393.6     | 50 uA temperature-flat sink from the SoC, which sets Iq at 960 x IREF; the pin sits at 0.70 to 0.80 V while enabled, at VSS while disabled |
@@ -143,9 +143,9 @@ to the DRAIN pin is 0.68 ohm (0.48 to 0.85), mostly the met5 strap along
 the bottom edge. The wiring in series with RD, from the RD switch in
 pa_enable to the replica's drain, is 4.94 ohm (3.41 to 6.86), 0.51% of RD,
 which lowers Iq by as much. Its drain and VSS paths are checked at
-96.4 mA, the highest supply current seen at any drive into any load, where
-the DRAIN pin reaches 79% of half the figure. The resistor bodies' taps in
-pa_input and pa_feedback reach VSS through the substrate alone.
+96.4 mA, the highest steady supply current seen at any drive into any load,
+where the DRAIN pin reaches 79% of half the figure. The resistor bodies'
+taps in pa_input and pa_feedback reach VSS through the substrate alone.
 
 ![pipadrive layout](doc/pipadrive_layout.png)
 
@@ -298,8 +298,8 @@ curves, each on the extracted leaves (C-only) with the circuits of bf1855f:
   phases at tt and ff_cold. The cells' gate-drain voltage reaches 5.5 V at
   2.91 dBm available into 3:1 and 2.14 dBm into 6:1 at ff_cold, so these
   are the ratings under mismatch. At the 1 dBm drive level every device
-  stays inside its ratings into either load. The highest supply current at
-  a rated drive is 73.6 mA, which pa_core's density check covers.
+  stays inside its ratings into either load. The highest steady supply
+  current at a rated drive is 73.6 mA, which pa_core's density check covers.
 - `make sweep` (doc/sweep.md, doc/sweep.png) gives gain, PAE, AM-PM and
   supply current against output power at tt and ss_hot. The 1 dB point is
   17.60 dBm out at 5.27 dBm available at tt, with PAE 27.2% and AM-PM
